@@ -1,0 +1,5 @@
+isegain_sc_integrator whole stage, 300 cycles of 25n
+.param period=25n
+.param cycles=300
+.include stage_body.spi
+.end

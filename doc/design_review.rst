@@ -1,0 +1,110 @@
+Design review of the plan
+=========================
+
+The plan of the integrator was reviewed before design work by reviewers who had not written it. They
+worked concrete cases by hand and with small charge-balance scripts, without circuit simulation, and
+reported only faults they could show with a failing case. A second reading of the plan added three
+cases (12 to 14). The table keeps each finding, the fix taken into the design and what in this
+project covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CLR emptied C2 and pulled the virtual grounds to VCM. At ss_1v08_m40 (VCMI 0.75 V, VCM 0.54 V)
+       the tails cut off, and the common mode came back only 15 % per transfer, so auto-zero and the
+       first measurement steps ran on starved pairs.
+     - serious
+     - CLR shorts VGP to VGN and VOUTP to VOUTN only, so the common-mode charge of C2 stays. RST_N
+       presets the virtual grounds to VCMI and the outputs to VCM. C1's input plates return to VCM.
+     - stage bench figures vg_cm_main_mv and vg_cm_replica_mv (virtual-ground common mode one
+       transfer after the first calibration clear, against VCMI), project rows at every corner
+   * - 2
+     - Output offset storage behind 40 dB of preamplifier gain clipped on the main virtual ground's
+       own offset (sigma about 9 mV). A clipped preamplifier ends the search at code 0 or 31.
+     - serious
+     - Three preamplifier stages of gain at most 5, offsets stored stage by stage, linear for
+       +-40 mV at auto-zero. CAL_FAIL flags a final code of 0 or 31.
+     - preamp_range bench (+-40 mV at auto-zero, then +-60 uV decided right), project row
+       range_errors at every corner; gain_error_mismatch on three seeds
+   * - 3
+     - Auto-zero and strobe were taken in unlike states: four transfers of integrated offset lay
+       between them, and the auto-zero came 0.3 ns after a switch opened while the node recovered.
+     - serious
+     - A symmetric six-cycle decision. Both samples are taken at the end of phi1, two transfers after
+       a clear, with steps of opposite sign.
+     - cal_fsm (sequence); stage bench on transistors calibrates at every corner
+   * - 4
+     - The settling sum left out the switch resistance, assumed 11.5 ns instead of about 10 ns, and
+       treated the main OTA as one pole although it follows the replica through pair 2.
+     - serious
+     - Closed-loop time constant at most 0.86 ns, pair-1 gm at least 1.5 mS at ss_1v08_85, each C1
+       path at most 1.5 kOhm, a tie dummy on the main virtual ground.
+     - gain_error at ss_1v08_85; loop bench; switches bench row r_c1_path_ohm at both ss corners;
+       stage60 (stretch)
+   * - 5
+     - The virtual-ground common mode followed the input common mode one to one, and a tie returned
+       to VCM pulled the replica virtual ground 40 to 70 mV low.
+     - serious
+     - Input common mode is VCM +-20 mV from the macro's VCM port, phi2 reference is VCM, the tie
+       carries no common-mode charge.
+     - ota_sat bench at VCMI and +-20 mV (input_cm_saturation at every corner)
+   * - 6
+     - Decision noise left out the OTAs' sampled noise and the factor root 2 of two samples: about
+       110 uV rms against about 60 uV per trim step.
+     - moderate
+     - Budget of 80 uV rms per decision with both OTAs, seeded noise in the model, majority of three.
+     - preamp_noise bench (the preamplifier's part); the model is not built yet
+   * - 7
+     - CI time: seven stage runs and four at 60 MHz came to about 225 CPU-minutes, and faults on
+       stage rows rerun them at every corner.
+     - serious
+     - Pre-calibration error from the same run by TRIM_OVR, about 240 cycles in CI, stage60 at
+       typical only, faults on short benches, a measured CPU table.
+     - README table of CPU time per bench and the CI wall time
+   * - 8
+     - A wait of 64 cycles let calibration start before a bias that meets its own 2 us row had
+       settled.
+     - moderate
+     - A wait of 80 cycles; bias and CMFB designed to settle in 1.0 us (1.2 us at ss).
+     - stage bench figure settle_margin_us, project row at every corner
+   * - 9
+     - The null condition counted (1 + alpha) twice.
+     - minor
+     - A3/A1 = 1/(1 - e'), with e' = 1/(beta' A1).
+     - the model is not built yet
+   * - 10
+     - Five bits of 1.6 % reach -25.6 % to +24.0 %, not +-25 %.
+     - minor
+     - I = I0 (0.75 + code/62).
+     - trim_dac bench: end points, step and monotonicity over ten mismatch samples
+   * - 11
+     - The tie's residual is 84 mV at 3 sigma with C1/4, not 30 mV.
+     - minor
+     - Figure corrected; Ctie to be set from a long model run.
+     - the model is not built yet
+   * - 12
+     - The tie compared outputs from different samples (main before the transfer, replica after),
+       so on a slow ramp the replica lagged a full step and calibration nulled A3/A1 about 5 % high.
+     - serious
+     - The tie holds Vo - Vo' of one instant: in phi1 it sits between the main and replica outputs,
+       in phi2 between VCMI and the replica virtual ground in the restoring sense.
+     - sc_network (tie branch); the 5 mV ramp in the model is not built yet
+   * - 13
+     - No configuration required the extracted core, DRC or LVS, so a wrong layout could pass every
+       row.
+     - serious
+     - A configuration of kind analog for ota_core and the stage on its extracted netlist.
+     - not built yet, listed in signoff/pending; every gain figure is marked as schematic
+   * - 14
+     - CLR held high from reset until CAL_DONE shorted the virtual ground at both the auto-zero and the
+       strobe, so the search ended on noise at any code without a failure flag.
+     - serious
+     - The CLR port is ignored until CAL_DONE; only cal_fsm drives the clear switches before.
+     - cal_fsm (clr passes only in RUN); the Icarus bench with CLR held high is not built yet
