@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_1v20_27
 CONFIG := signoff/isegain.toml
 
-.PHONY: all rtl gmid plots sim sim60 test clean
+.PHONY: all rtl gmid plots sim sim60 cal-sweep core model test clean
 
 all: rtl
 
@@ -26,6 +26,11 @@ sim: rtl
 
 sim60: rtl
 	signoff sim $(CONFIG) stage60 --corner $(CORNER)
+
+# NOT BUILT YET
+cal-sweep core model:
+	@echo "make $@: not built yet; see the rows model, model_cal and ota_core_layout in signoff/pending" >&2
+	@exit 1
 
 # TESTS
 test: rtl

@@ -11,6 +11,7 @@
 .include ../spice/clock_phases.sp
 .include ../spice/cal_preamp.sp
 .include ../spice/strongarm.sp
+.include ../spice/hold_phase.sp
 
 * SCHEDULE (in clock periods; sample n is taken at the rising CLK edge n, the end of a phi1)
 .param edge=50p
@@ -24,7 +25,8 @@
 * SUPPLY AND REFERENCE
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-iiref iref_src 0 10u
+* The reference current flows into IREF, the drain of the bias block's NMOS diode.
+iiref vdd iref_src 10u
 riref vdd iref_src 10meg
 * The receiver's reference current reaches the pin through its own wiring.
 rirefpin iref_src iref 1k
@@ -77,16 +79,17 @@ xdut vdd vss iref clk rst_n cal_en trim_ovr trim_in4 trim_in3 trim_in2 trim_in1 
 + vinp vinn voutp voutn vcm trim4 trim3 trim2 trim1 trim0 cal_done cal_fail isegain_stage
 
 * NEXT STAGE
-* The next integrator's input branch on the main outputs, switched by its own phases.
-.param gap=0.4n
-vnp1 np1_src 0 pulse(0 {vdd} {period/2+gap} {edge} {edge} {period/2-2*gap-edge} {period})
-vnp1b np1b_src 0 pulse({vdd} 0 {period/2+gap} {edge} {edge} {period/2-2*gap-edge} {period})
-vnp1e np1e_src 0 pulse(0 {vdd} {period/2+gap} {edge} {edge} {period/2-2*gap-edge-0.2n} {period})
-vnp1eb np1eb_src 0 pulse({vdd} 0 {period/2+gap} {edge} {edge} {period/2-2*gap-edge-0.2n} {period})
-vnp2 np2_src 0 pulse(0 {vdd} {gap} {edge} {edge} {period/2-2*gap-edge} {period})
-vnp2b np2b_src 0 pulse({vdd} 0 {gap} {edge} {edge} {period/2-2*gap-edge} {period})
-vnp2e np2e_src 0 pulse(0 {vdd} {gap} {edge} {edge} {period/2-2*gap-edge-0.2n} {period})
-vnp2eb np2eb_src 0 pulse({vdd} 0 {gap} {edge} {edge} {period/2-2*gap-edge-0.2n} {period})
+* The next integrator's input branch on the main outputs. In the filter it is switched by the same phase
+* lines as this stage, so its switches follow copies of the stage's own phases; phases from the bench clock
+* would lead the stage's by its phase-generator delay and load the outputs before the transfer ends.
+enp1 np1_src 0 xdut.p1 0 1
+enp1b np1b_src 0 xdut.p1b 0 1
+enp1e np1e_src 0 xdut.p1e 0 1
+enp1eb np1eb_src 0 xdut.p1eb 0 1
+enp2 np2_src 0 xdut.p2 0 1
+enp2b np2b_src 0 xdut.p2b 0 1
+enp2e np2e_src 0 xdut.p2e 0 1
+enp2eb np2eb_src 0 xdut.p2eb 0 1
 rnp1 np1_src np1 100
 rnp1b np1b_src np1b 100
 rnp1e np1e_src np1e 100
@@ -101,22 +104,28 @@ vnextcmi next_vcmi_src 0 {0.3+vdd/3}
 rnextcmi next_vcmi_src next_vcmi 200
 cnextcmi next_vcmi 0 10p
 
-* POWER WHILE INTEGRATING
-.meas tran supply_avg avg i(vvdd) from={first_clear*period} to={(first_clear+20)*period}
-.meas tran power_mw param='-supply_avg*vdd*1000'
-
 * RUN
-.tran 0.1n {cycles*period} 0 0.25n
+* The analysis is started in the control block alone: ngspice -b would run a .tran line a second time.
+.csparam tstop={cycles*period}
+.csparam tpower1={first_clear*period}
+.csparam tpower2={(first_clear+20)*period}
+.csparam vsupply={vdd}
 .save v(clk) v(voutp) v(voutn) v(vinp) v(vinn) v(trim_ovr) v(cal_done) v(rst_n) v(vcm) i(vvdd)
 + v(xdut.clrp) v(xdut.cal_sel) v(xdut.vgmp) v(xdut.vgmn) v(xdut.vgrp) v(xdut.vgrn) v(xdut.vcmi)
 + v(xdut.voutrp) v(xdut.voutrn) v(xdut.vbn) v(xdut.vbp) v(xdut.vbnc) v(xdut.vbpc) v(xdut.vbcm)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_fail)
++ v(xdut.decision) v(xdut.stb) v(xdut.az) v(xdut.prep) v(xdut.pren) v(xdut.dac4) v(xdut.dac3) v(xdut.dac2) v(xdut.dac1) v(xdut.dac0)
 
 .control
 set wr_vecnames
 set wr_singlescale
-run
+tran 0.1n $&tstop 0 0.25n
 rusage all
+
+* POWER WHILE INTEGRATING
+meas tran supply_avg avg i(vvdd) from=$&tpower1 to=$&tpower2
+let power_mw = -supply_avg*vsupply*1000
+print power_mw
 
 * CAPACITORS AS SIMULATED
 let c1p = @c.xdut.xnetm.xc1_p.c1[capacitance]
@@ -132,7 +141,10 @@ let vocm = (v(voutp) + v(voutn))/2
 let vorcm = (v(xdut.voutrp) + v(xdut.voutrn))/2
 let vgmcm = (v(xdut.vgmp) + v(xdut.vgmn))/2
 let vgrcm = (v(xdut.vgrp) + v(xdut.vgrn))/2
+let vgmd = v(xdut.vgmp) - v(xdut.vgmn)
+let pred = v(xdut.prep) - v(xdut.pren)
 wrdata stage.txt v(clk) vod vid vocm vorcm vgmcm vgrcm v(xdut.vcmi) v(xdut.clrp) v(xdut.cal_sel) v(trim_ovr)
 + v(cal_done) v(cal_fail) v(rst_n) v(vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.vbnc) v(xdut.vbpc) v(xdut.vbcm)
-+ v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
++ v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vgmd v(xdut.decision) v(xdut.stb) v(xdut.az) pred
++ v(xdut.dac4) v(xdut.dac3) v(xdut.dac2) v(xdut.dac1) v(xdut.dac0)
 .endc

@@ -107,4 +107,5 @@ project covers it now.
        strobe, so the search ended on noise at any code without a failure flag.
      - serious
      - The CLR port is ignored until CAL_DONE; only cal_fsm drives the clear switches before.
-     - cal_fsm (clr passes only in RUN); the Icarus bench with CLR held high is not built yet
+     - cal_fsm (clr passes only in RUN); an Icarus test with CLR held high from reset, which checks
+       30 clear cycles in the search, 15 strobes and the right code (tests/test_cal_fsm.py)

@@ -85,13 +85,24 @@ def figures(folder):
     values["cal_fail"] = float(measure.sample(time, measure.column(columns, "v(cal_fail)"), [time[-1]])[0] > threshold)
 
     # Settling from reset release
+    # Each node is read at the sampling instants, where the switches are still, and judged against its
+    # value at the start of calibration, which is what calibration works with.
     started = measure.crossings(time, measure.column(columns, "v(xdut.cal_sel)"), threshold)
     if not started.size:
         raise measure.MeasurementError("the calibration never selected its steps")
-    bias = max(measure.settle_time(time, measure.column(columns, name), release[0], BAND) for name in BIAS_NODES)
-    after = samples > release[0]
-    cmfb = max(measure.settle_time(samples[after], measure.sample(time, measure.column(columns, name), samples[after]),
-                                   release[0], BAND) for name in ("vocm", "vorcm"))
+    window = samples[(samples > release[0]) & (samples < started[0])]
+    if window.size < 10:
+        raise measure.MeasurementError("fewer than 10 samples lie between reset release and calibration")
+
+    def settled(names):
+        latest = 0.0
+        for name in names:
+            values = measure.sample(time, measure.column(columns, name), window)
+            latest = max(latest, measure.settle_time(window, values, release[0], BAND, final=values[-1]))
+        return latest
+
+    bias = settled(BIAS_NODES)
+    cmfb = settled(("vocm", "vorcm"))
     values["bias_settle_us"] = bias * 1e6
     values["cmfb_settle_us"] = cmfb * 1e6
     values["settle_margin_us"] = (started[0] - release[0] - max(bias, cmfb)) * 1e6

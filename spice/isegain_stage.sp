@@ -27,7 +27,8 @@ xclk VDD VSS CLK clr_en az_en stb_en cal_sel cal_pol p1 p1b p1e p1eb p2 p2b p2e 
 + sin sinb scp scpb scn scnb clrp clrpb az azb stb clock_phases
 
 * CALIBRATION READ-OUT
-xpre VDD VSS vgmp vgmn prep pren vbn vbp az azb cal_preamp
+xhold VDD VSS p2 vbp rstb hold holdb hold_phase
+xpre VDD VSS vgmp vgmn prep pren vbn vbp az azb hold holdb cal_preamp
 xlatch VDD VSS prep pren stb decision decisionb strongarm
 
 * LOGIC

@@ -31,97 +31,20 @@ xm_off4_n gate4 d4_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd
 xm_off4_p gate4 D4 VSS VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; only completes the gate, minimum
 
 * FIXED PART
-* The half unit is a single device of half the width. Its narrow-width error (0.45 to 0.55 of a unit over
-* the corners) stays below 0.05 LSB, while 93 half units would carry that error on the whole fixed part and a
-* double-length device runs 0.6 to 0.75 of a unit in moderate inversion.
-xm_fixed1 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed2 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed3 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed4 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed5 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed6 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed7 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed8 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed9 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed10 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed11 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed12 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed13 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed14 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed15 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed16 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed17 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed18 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed19 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed20 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed21 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed22 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed23 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed24 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed25 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed26 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed27 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed28 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed29 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed30 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed31 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed32 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed33 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed34 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed35 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed36 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed37 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed38 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed39 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed40 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed41 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed42 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed43 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed44 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed45 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
-xm_fixed46 TAIL2 VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, carries I0/62
+* 46.5 units as one 46-finger device and one half-width device. The kit draws Vt and beta mismatch from the
+* total gate area (sigma over sqrt(W L)), so a many-finger device mismatches as its units would together.
+* The half unit is a single device of half the width: its narrow-width error (0.45 to 0.55 of a unit over
+* the corners) stays below 0.05 LSB.
+xm_fixed TAIL2 VBN VSS VSS sg13_lv_nmos w=46u l=1u ng=46 ad=8.74p as=9.04p pd=63.48u ps=66.08u ; 46 tail units at I0/62 each
 xm_fixed_half TAIL2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; half a unit, completes 46.5
 
-* BIT 0
-xm_bit0_1 TAIL2 gate0 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-
-* BIT 1
-xm_bit1_1 TAIL2 gate1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit1_2 TAIL2 gate1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-
-* BIT 2
-xm_bit2_1 TAIL2 gate2 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit2_2 TAIL2 gate2 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit2_3 TAIL2 gate2 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit2_4 TAIL2 gate2 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-
-* BIT 3
-xm_bit3_1 TAIL2 gate3 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit3_2 TAIL2 gate3 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit3_3 TAIL2 gate3 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit3_4 TAIL2 gate3 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit3_5 TAIL2 gate3 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit3_6 TAIL2 gate3 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit3_7 TAIL2 gate3 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit3_8 TAIL2 gate3 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-
-* BIT 4
-xm_bit4_1 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit4_2 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit4_3 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit4_4 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit4_5 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit4_6 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit4_7 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit4_8 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit4_9 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit4_10 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit4_11 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit4_12 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit4_13 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit4_14 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit4_15 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
-xm_bit4_16 TAIL2 gate4 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tail unit, own mismatch draw
+* BITS
+* Bit k is 2^k tail units as one device of 2^k fingers, so each bit has its own mismatch draw.
+xm_bit0 TAIL2 gate0 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; one unit, I0/62
+xm_bit1 TAIL2 gate1 VSS VSS sg13_lv_nmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; two units
+xm_bit2 TAIL2 gate2 VSS VSS sg13_lv_nmos w=4u l=1u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u ; four units
+xm_bit3 TAIL2 gate3 VSS VSS sg13_lv_nmos w=8u l=1u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u ; eight units
+xm_bit4 TAIL2 gate4 VSS VSS sg13_lv_nmos w=16u l=1u ng=16 ad=3.04p as=3.34p pd=22.08u ps=24.68u ; sixteen units
 
 * WIRE LOAD
 xcw_tail2 TAIL2 VSS cparasitic c=20f ; drain route over 78 units

@@ -1,0 +1,153 @@
+"""Writes a synthetic whole-stage run (stage.txt and run.log) with known figures into a folder.
+
+python3 tests/cases/make_stage_run.py FOLDER writes the nominal case; the tests call write_run() with
+their own settings into a temporary folder, so no waveform is kept in the repository.
+"""
+
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PERIOD = 25e-9
+VDD = 1.2
+ALPHA = 0.2
+VSTEP = 0.4
+PATTERN = [-1] * 5 + [1] * 10 + [-1] * 5
+
+COLUMNS = ["v(clk)", "vod", "vid", "vocm", "vorcm", "vgmcm", "vgrcm", "v(xdut.vcmi)", "v(xdut.clrp)",
+           "v(xdut.cal_sel)", "v(trim_ovr)", "v(cal_done)", "v(cal_fail)", "v(rst_n)", "v(vcm)",
+           "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vbnc)", "v(xdut.vbpc)", "v(xdut.vbcm)",
+           "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
+
+
+@dataclass
+class Run:
+    cycles: int = 240
+    release: int = 8
+    cal_start: float = 80.5            # cycles after release: first calibration step selected
+    cal_done: float = 172.5            # cycles after release: calibration done
+    code: int = 21
+    fail: bool = False
+    # gain errors of the staircases, in order; True marks one taken with TRIM_OVR high
+    staircases: list = field(default_factory=lambda: [(0.0005, False), (-0.010, True)])
+    clears: list = field(default_factory=lambda: [186, 212])
+    offset: float = 0.001              # output offset step per transfer, V
+    inverting: bool = False
+    bias_tau: dict = field(default_factory=lambda: {"v(xdut.vbn)": 80e-9, "v(xdut.vbp)": 60e-9})
+    cm_tau: dict = field(default_factory=lambda: {"vocm": 150e-9, "vorcm": 120e-9})
+    vg_cm_offset: tuple = (0.006, -0.004)
+
+
+def _settle(t, start, tau, final, initial=0.0):
+    if t < start:
+        return initial
+    return final + (initial - final) * math.exp(-(t - start) / tau)
+
+
+def _times(cycles):
+    """Edges of CLK and each quarter and eighth of a cycle, enough for linear interpolation."""
+    times = []
+    for cycle in range(cycles):
+        base = cycle * PERIOD
+        for share in (0.0, 0.002, 0.08, 0.125, 0.25, 0.252, 0.375, 0.45, 0.5, 0.502, 0.625, 0.75, 0.752, 0.875):
+            times.append(base + share * PERIOD)
+    times.append(cycles * PERIOD)
+    return times
+
+
+def write_run(folder, run=None):
+    run = run or Run()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    release_time = run.release * PERIOD + PERIOD / 4
+    ovr_windows = []
+
+    # Output staircases: sample n is the rising edge n*T, the input moves at T/4 in phi2 and the output
+    # moves in phi2 (0.08 T to 0.45 T), so at the rising edge both hold.
+    levels = [0.0] * (run.cycles + 1)
+    inputs = [0.0] * (run.cycles + 1)
+    vout = 0.0
+    clear_cycles = set(run.clears)
+    steps = {}
+    for clear, (error, override) in zip(run.clears, run.staircases):
+        for index, sign in enumerate(PATTERN):
+            steps[clear + index] = (sign * VSTEP, error)
+        if override:
+            ovr_windows.append(((clear - 3) * PERIOD + PERIOD / 4, (clear + 22) * PERIOD + PERIOD / 4))
+    gain_sign = -1 if run.inverting else 1
+    for sample in range(run.cycles + 1):
+        if sample in clear_cycles:
+            vout = 0.0
+        levels[sample] = vout
+        vin, error = steps.get(sample, (0.0, 0.0))
+        inputs[sample] = vin
+        vout += gain_sign * ALPHA * (1 - error) * vin + (run.offset if sample in steps else 0.0)
+
+    def at(values, t):
+        # value sampled at the rising edge n*T holds from 0.45 T of cycle n-1 until 0.08 T of cycle n
+        cycle = int(t // PERIOD)
+        share = t / PERIOD - cycle
+        now = values[min(cycle, run.cycles)]
+        if share <= 0.08:
+            return now
+        following = values[min(cycle + 1, run.cycles)]
+        if share >= 0.45:
+            return following
+        return now + (following - now) * (share - 0.08) / 0.37
+
+    def stair(t):
+        cycle = int(t // PERIOD)
+        share = t / PERIOD - cycle
+        return inputs[min(cycle + 1 if share > 0.25 else cycle, run.cycles)]
+
+    bits = [(run.code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+    rows = []
+    for t in _times(run.cycles):
+        cycle = int(t // PERIOD)
+        share = t / PERIOD - cycle
+        clock = VDD if (0.002 <= share <= 0.5) else 0.0
+        # CLR phase: phi1 of the cycle before each clear sample
+        clear = VDD if any(cycle == c - 1 and share >= 0.502 for c in run.clears) else 0.0
+        done = VDD if t >= run.cal_done * PERIOD + run.release * PERIOD else 0.0
+        override = VDD if any(start <= t < stop for start, stop in ovr_windows) else 0.0
+        selected = VDD if t >= (run.release + run.cal_start) * PERIOD else 0.0
+        reset = VDD if t >= release_time else 0.0
+        vcm = _settle(t, release_time, 50e-9, VDD / 2)
+        vcmi = _settle(t, release_time, 50e-9, 0.66)
+        row = {
+            "v(clk)": clock,
+            "vod": at(levels, t),
+            "vid": stair(t),
+            "vocm": _settle(t, release_time, run.cm_tau["vocm"], 0.6),
+            "vorcm": _settle(t, release_time, run.cm_tau["vorcm"], 0.6),
+            "vgmcm": vcmi + run.vg_cm_offset[0],
+            "vgrcm": vcmi + run.vg_cm_offset[1],
+            "v(xdut.vcmi)": vcmi,
+            "v(xdut.clrp)": clear,
+            "v(xdut.cal_sel)": selected,
+            "v(trim_ovr)": override,
+            "v(cal_done)": done,
+            "v(cal_fail)": VDD if run.fail and done else 0.0,
+            "v(rst_n)": reset,
+            "v(vcm)": vcm,
+            "v(xdut.vbn)": _settle(t, release_time, run.bias_tau["v(xdut.vbn)"], 0.39),
+            "v(xdut.vbp)": _settle(t, release_time, run.bias_tau["v(xdut.vbp)"], 0.72, VDD),
+            "v(xdut.vbnc)": _settle(t, release_time, 40e-9, 0.62),
+            "v(xdut.vbpc)": _settle(t, release_time, 40e-9, 0.51, VDD),
+            "v(xdut.vbcm)": _settle(t, release_time, 40e-9, 0.40),
+        }
+        for name, bit in zip(COLUMNS[-5:], bits):
+            row[name] = VDD * bit if done else 0.0
+        rows.append((t, [row[name] for name in COLUMNS]))
+
+    with (folder / "stage.txt").open("w") as handle:
+        handle.write(" ".join(["time"] + COLUMNS) + "\n")
+        for t, values in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in [t] + values) + "\n")
+    (folder / "run.log").write_text(f"synthetic stage run\nalpha_sim = {ALPHA:.10e}\n")
+    return run
+
+
+if __name__ == "__main__":
+    write_run(sys.argv[1] if len(sys.argv) > 1 else ".")

@@ -53,3 +53,30 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
   it to 2.2 to 2.7 mV.
 - **Bench VBN drifted about 10 uV over the first cycles**, which the +-40 mV imbalance turned into +-20 uV of false offset;
   a stiffer bias stand-in and eight auto-zero cycles before the first decision.
+
+## Whole stage
+
+- **Bias block sat at negative VBN in the first stage run.** The bench's reference source pulled 10 uA out of IREF, while the
+  bias block takes it into the drain of its NMOS diode. The bench source now feeds the pin from VDD, as the block benches do.
+- **The stage ran twice and the second run lost the logic.** `ngspice -b` runs a `.tran` line after the control block that
+  already ran it, and the second d_cosim instance found its Icarus run used up. The analysis is now started only from the
+  control block, with its times passed by `.csparam`.
+- **The trim DAC was 108 transistors of the 640 in the stage.** Every unit was its own device. The kit draws Vt and beta
+  mismatch from each instance's total gate area, so a bit of 2^k fingers mismatches as its units would together; each bit and
+  the fixed part are now one multi-finger device, and the DAC is 27 transistors with the same end points (0.755 and 1.244 I0,
+  trim_dac bench at tt_1v20_27).
+- **A 5 % gain error and a 5 % leak a cycle in the first whole-stage run.** Each output step was 3.5 % short and the output
+  decayed by 5 % of itself every cycle (stage bench, tt_1v20_27). The bench drove its next-stage load from pulse sources on
+  the bench clock, which lead the stage's own phases by the phase generator's delay, so the next stage's C1 was switched onto
+  the outputs while the transfer switches were still closed and the virtual ground was left displaced when they opened. A
+  debug deck of the integrators alone reproduced it with those phases and not with the stage's own. In the filter the next
+  integrator runs on the same phase lines, so the bench now drives its load from copies of the stage's phases.
+- **Calibration ran to a rail or to a random code.** With the load fixed, the stage found codes 31, 0, 10 and 26 at the four
+  corners (stage bench), although the code-16 error was 0.06 to 0.29 %. A calibration-only run (185 cycles, tt_1v20_27)
+  showed the main virtual ground symmetric at the two samples (-61 uV at auto-zero, +64 uV at the strobe), but the loads
+  that connect at the start of phi1 kick it by 20 mV, in proportion to the output. In auto-zero the preamplifier's first
+  stage drives its hold and coupling capacitors with a time constant of about 2.5 ns, so 3 % of the kick was still there
+  when auto-zero ended; the kicks at the two samples have opposite signs, so this tail adds to the residual instead of
+  cancelling, worth about ten trim steps. The hold switch now stays open for about 4.5 ns into phi1 (4.2 to 5.6 ns over the
+  corners, from a ramp charged by a copy of the OTA source bias, block hold_phase), so the first stage's capacitors see
+  the virtual ground only after the kick has settled.

@@ -1,0 +1,85 @@
+# isegain_sc_integrator
+
+isegain_sc_integrator is a fully differential switched-capacitor integrator stage for the baseband channel
+filter of a receiver on IHP SG13G2. It runs at 40 MHz from the 1.2 V core supply (1.08 to 1.32 V, -40 to
+85 C) with C1/C2 = 0.2, and aims at a charge-transfer gain error below 0.15 % from folded-cascode OTAs of
+only about 40 dB. It uses predict-and-correct finite-gain compensation (Brigati, Maloberti and Torelli,
+"Gain Enhancement Technique for High-Speed Switched-Capacitor Circuits", sections III to V): a replica
+integrator on copies of the same capacitor networks predicts the virtual-ground displacement, and a second
+input pair in the main OTA, driven from the replica's virtual ground, cancels it in the same transfer phase.
+The match of the two pairs is trimmed at start-up by a 5-bit current DAC on the tail of the second pair,
+set by a successive-approximation search on the sign of the main virtual-ground residual.
+
+Every block is hand-written SPICE on sg13_lv devices and cap_cmim; the search is synthesisable
+SystemVerilog, run inside ngspice through d_cosim on Icarus in the whole-stage testbench.
+
+## Block diagram
+
+```
+ VINP/VINN ──┬──> sc_network (main) ──── VGm ──> ota_main pair 1 ─────────────> VOUTP/VOUTN ──> next stage
+             │      C1 0.2 pF, C2 1 pF      │      ota_main pair 2 <── VGr            │
+             │                              └──> cal_preamp ──> strongarm ──> cal_fsm ──> trim_dac ──> pair-2 tail
+             └──> sc_network (replica) ─── VGr ──> ota_replica pair 1 ──> VOUTRP/VOUTRN
+                    tie: Vo - Vo' into VGr                                  sc_load (dummy of the next stage)
+ CLK ──> clock_phases ──> P1, P1E, P2, P2E, complements, gated input, calibration steps, CLR, AZ, strobe
+ IREF, RST_N ──> bias ──> VBN, VBNC, VBP, VBPC, VBCM, VCMI, VCM, VCALP, VCALN       sc_cmfb on each OTA
+```
+
+| block | file | function |
+|---|---|---|
+| ota_main | spice/ota_main.sp | folded cascode with two equal NMOS input pairs |
+| ota_replica | spice/ota_replica.sp | the same OTA with pair 2 at VCMI and its tail at code 16 |
+| ota_core | spice/ota_core.sp | both OTAs, the block to be drawn |
+| sc_network | spice/sc_network.sp | C1, C2, transmission-gate switches, calibration input mux, differential CLR, reset presets, tie |
+| sc_load | spice/sc_load.sp | the next integrator's input branch, as the replica's dummy load |
+| sc_cmfb | spice/sc_cmfb.sp | switched-capacitor common-mode feedback, one per OTA |
+| clock_phases | spice/clock_phases.sp | non-overlapping phases, early phases, complements and gating |
+| bias | spice/bias.sp | IREF mirrors, cascode biases, VCMI replica, VCM and calibration ladder, power-down |
+| trim_dac | spice/trim_dac.sp | I = I0 (0.75 + code/62) for the main pair-2 tail |
+| cal_preamp | spice/cal_preamp.sp | three auto-zeroed stages of gain at most 5 |
+| strongarm | spice/strongarm.sp | StrongARM latch with SR latch |
+| isegain_stage | spice/isegain_stage.sp | the stage, with kit inverters between the logic and every analog control |
+| cal_fsm | rtl/cal_fsm.sv | settle wait, SAR search with a majority of three, override, status |
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V core supply |
+| IREF | in | 10 uA reference current into the macro |
+| CLK | in | 40 MHz clock; phi1 (sampling, output valid) while low, phi2 (transfer) while high |
+| RST_N | in | low: bias off, integrators and CMFB preset, logic reset; calibration starts at release |
+| CAL_EN | in | 1: calibrate after reset; 0: hold code 16 |
+| TRIM_OVR, TRIM_IN[4:0] | in | the DAC takes TRIM_IN while TRIM_OVR is high |
+| CLR | in | clears both integrators in the next phi1, once calibration is done |
+| VINP, VINN | in | differential input, common mode at VCM +-20 mV, sampled at the end of phi1 |
+| VOUTP, VOUTN | out | differential output, +-0.4 V, valid in phi1 |
+| VCM | out | VDD/2 reference for the driving stage |
+| TRIM[4:0], CAL_DONE, CAL_FAIL | out | code found, calibration done, final code of 0 or 31 |
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+On a fresh machine with the kit under $PDK_ROOT, ngspice, Icarus Verilog and signoff:
+
+```
+make sim      # the whole stage at typical as transistors, calibration included, 300 cycles
+make test     # pytest, then signoff run signoff/isegain.toml
+```
+
+`make sim CORNER=ss_1v08_m40` runs another corner. `.ci/run` installs what the project uses into a local
+virtual environment and runs `make test`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of this workplace (`signoff help`). CI runs
+`signoff run signoff/isegain.toml` whole. Only a run that ends in SIGNOFF PASS is signed off. Until then,
+every row that is not met and every part not built yet stands in signoff/pending with its reason, and CI
+prints that list.
+
+## CPU time
+
+CPU_TABLE
