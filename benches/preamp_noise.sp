@@ -28,8 +28,10 @@ vinn inn vcmi dc 0
 * AZ is open as at the strobe, and the latch sits in reset as the load.
 vaz az vss {az_on*vdd}
 vazb azb vss {(1-az_on)*vdd}
+vhold hold vss 0
+vholdb holdb vss {vdd}
 vclk clk vss 0
-xdut vdd vss inp inn outp outn vbn vbp az azb cal_preamp
+xdut vdd vss inp inn outp outn vbn vbp az azb hold holdb cal_preamp
 xlatch vdd vss outp outn clk q qb strongarm
 
 * FLOATING NODES

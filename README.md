@@ -59,7 +59,33 @@ SystemVerilog, run inside ngspice through d_cosim on Icarus in the whole-stage t
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn or extracted yet) and were made by
+`signoff sim signoff/isegain.toml BENCH --corner CORNER` on 2026-12-23; the CI run repeats them. Limits
+are the specification's, or the plan's block budgets where marked.
+
+| figure | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_85 | limit | status |
+|---|---|---|---|---|---|---|
+| gain error after calibration (stage), % | 0.509 | 0.159 | 0.477 | 0.089 | 0.15 (0.08 at tt) | not met: calibration lands on a wrong code |
+| gain error at code 16 (stage, TRIM_OVR), % | 0.132 | 0.133 | 0.300 | 0.064 | printed alongside | |
+| calibration code / CAL_FAIL (stage) | 0 / 1 | 15 / 0 | 31 / 1 | 15 / 0 | | |
+| cycles to CAL_DONE (stage) | 172.3 | 172.3 | 172.3 | 172.3 | 200 | met |
+| bias settling to 1 %, us (stage) | 1.04 | 1.32 | 1.27 | 0.74 | 2.0 | met |
+| CMFB settling to 1 %, us (stage) | 0.47 | 0.67 | 0.59 | 0.34 | 2.0 | met |
+| power while integrating, mW (stage) | 2.20 | 1.78 | 1.83 | 2.65 | 5.2 at tt | met |
+| gain error at 60 MHz (stage60), % | 0.254 | | | | 0.3 (stretch) | met, with calibration at code 31 |
+| phase margin main / replica, deg (loop) | 87.5 / 87.5 | 99.5 / 99.5 | 93.0 / 92.9 | 83.1 / 83.2 | 55 | met |
+| common-mode phase margin main / replica, deg (loop) | 97.6 / 97.6 | 110.6 / 110.5 | 101.3 / 101.2 | 95.2 / 95.3 | 55 | met |
+| A1 / A3, dB (loop) | 41.0 / 41.1 | 42.0 / 42.1 | 39.2 / 39.3 | 40.5 / 40.5 | 36 to 46 (plan) | met |
+| least Vds - Vdsat at VCMI +-20 mV, mV (ota_sat) | 55.9 | 74.6 | 47.6 | 33.4 | 0 | met |
+| pair-1 gm, mS (ota_sat) | 1.86 | 2.05 | 1.63 | 1.73 | 1.5 at ss_1v08_85 (plan) | met |
+| preamplifier input noise, uV rms (preamp_noise, .noise estimate) | 71.4 | 57.1 | 80.0 | 86.5 | 60 | not met |
+| wrong decisions, +-40 mV at auto-zero (preamp_range) | 3 | 2 | 2 | 2 | 0 (plan) | not met |
+| C1 path in phi1 / phi2, Ohm (switches) | 589 / 599 | 1185 / 1204 | 856 / 876 | 317 / 323 | 1500 at ss (plan) | met |
+| trim DAC at code 0 / 31, I0 (trim_dac) | 0.755 / 1.244 | 0.755 / 1.244 | 0.755 / 1.243 | 0.756 / 1.243 | 0.75 / 1.25 nominal | met, monotonic on 10 samples |
+| non-overlap gaps, ns (clock_phases) | 0.32 to 0.37 | 0.32 to 0.39 | 0.47 to 0.55 | 0.32 to 0.37 | 0.3 to 0.6 (plan) | met |
+
+The open rows, with their reasons, are in signoff/pending. The model, the calibration sweep over 40 seeds,
+the drawn core and the logic's flow are not built yet.
 
 ## Commands
 
@@ -82,4 +108,17 @@ prints that list.
 
 ## CPU time
 
-CPU_TABLE
+CPU time of one run of each bench on this machine (one ngspice thread each, the `user` time of `time
+signoff sim`), 2026-12-23:
+
+| bench | CPU time a run | runs in CI |
+|---|---|---|
+| stage (240 cycles, about 690 MOS) | 25 to 26.5 min | 7 (four corners and three seeds) |
+| stage60 (240 cycles) | 26 min | 1 |
+| clock_phases | 6 min | 4 |
+| loop, ota_sat, bias_settle, trim_dac (ten samples), switches together | 0.8 to 1 min | 4 |
+| preamp_noise and preamp_range together | about 2 min | 4 |
+
+A stage run is about twice the plan's budget of 12 CPU-minutes. The stage runs go side by side on 8 cores,
+so the CI wall time is about one stage run plus pytest; the measured wall time of the last CI run is
+CI_WALL.
