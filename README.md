@@ -63,7 +63,7 @@ All figures are from the schematic (no block is drawn or extracted yet) and were
 `signoff sim signoff/isegain.toml BENCH --corner CORNER` on 2026-12-23; the CI run repeats them. Limits
 are the specification's, or the plan's block budgets where marked.
 
-| figure | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_85 | limit | status |
+| figure (schematic) | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_85 | limit | status |
 |---|---|---|---|---|---|---|
 | gain error after calibration (stage), % | 0.509 | 0.159 | 0.477 | 0.089 | 0.15 (0.08 at tt) | not met: calibration lands on a wrong code |
 | gain error at code 16 (stage, TRIM_OVR), % | 0.132 | 0.133 | 0.300 | 0.064 | printed alongside | |
@@ -72,7 +72,7 @@ are the specification's, or the plan's block budgets where marked.
 | bias settling to 1 %, us (stage) | 1.04 | 1.32 | 1.27 | 0.74 | 2.0 | met |
 | CMFB settling to 1 %, us (stage) | 0.47 | 0.67 | 0.59 | 0.34 | 2.0 | met |
 | power while integrating, mW (stage) | 2.20 | 1.78 | 1.83 | 2.65 | 5.2 at tt | met |
-| gain error at 60 MHz (stage60), % | 0.254 | | | | 0.3 (stretch) | met, with calibration at code 31 |
+| gain error at 60 MHz (stage60), % | 0.525 | | | | 0.3 (stretch) | not met (CI run); an earlier run with the old hold phase read 0.254 at code 31 |
 | phase margin main / replica, deg (loop) | 87.5 / 87.5 | 99.5 / 99.5 | 93.0 / 92.9 | 83.1 / 83.2 | 55 | met |
 | common-mode phase margin main / replica, deg (loop) | 97.6 / 97.6 | 110.6 / 110.5 | 101.3 / 101.2 | 95.2 / 95.3 | 55 | met |
 | A1 / A3, dB (loop) | 41.0 / 41.1 | 42.0 / 42.1 | 39.2 / 39.3 | 40.5 / 40.5 | 36 to 46 (plan) | met |
@@ -121,4 +121,4 @@ signoff sim`), 2026-12-23:
 
 A stage run is about twice the plan's budget of 12 CPU-minutes. The stage runs go side by side on 8 cores,
 so the CI wall time is about one stage run plus pytest; the measured wall time of the last CI run is
-CI_WALL.
+32.5 minutes (1952 s, 224 CPU-minutes), SIGNOFF OPEN.
