@@ -81,7 +81,7 @@ xdut vdd vss iref clk rst_n cal_en trim_ovr trim_in4 trim_in3 trim_in2 trim_in1 
 * NEXT STAGE
 * The next integrator's input branch on the main outputs. In the filter it is switched by the same phase
 * lines as this stage, so its switches follow copies of the stage's own phases; phases from the bench clock
-* would lead the stage's by its phase-generator delay and load the outputs before the transfer ends.
+* would run ahead of the stage's by its phase-generator delay and load the outputs before the transfer ends.
 enp1 np1_src 0 xdut.p1 0 1
 enp1b np1b_src 0 xdut.p1b 0 1
 enp1e np1e_src 0 xdut.p1e 0 1

@@ -39,7 +39,8 @@ project covers it now.
      - serious
      - A symmetric six-cycle decision. Both samples are taken at the end of phi1, two transfers after
        a clear, with steps of opposite sign.
-     - cal_fsm (sequence); stage bench on transistors calibrates at every corner
+     - cal_fsm (sequence); the stage bench runs the sequence on transistors at every corner, but the
+       read-out does not yet find the right code (gain_error rows open in signoff/pending)
    * - 4
      - The settling sum left out the switch resistance, assumed 11.5 ns instead of about 10 ns, and
        treated the main OTA as one pole although it follows the replica through pair 2.

@@ -59,20 +59,22 @@ SystemVerilog, run inside ngspice through d_cosim on Icarus in the whole-stage t
 
 ## Results
 
-All figures are from the schematic (no block is drawn or extracted yet) and were made by
-`signoff sim signoff/isegain.toml BENCH --corner CORNER` on 2026-12-23; the CI run repeats them. Limits
+All figures are from the schematic (no block is drawn or extracted yet). They come from the CI run
+(`.ci/run` on a clean clone of commit 6ab0bee, 2026-12-23, SIGNOFF OPEN), except the per-corner clock gaps,
+which come from `signoff sim signoff/isegain.toml clock_phases --corner CORNER` on the same circuit. Limits
 are the specification's, or the plan's block budgets where marked.
 
 | figure (schematic) | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_85 | limit | status |
 |---|---|---|---|---|---|---|
-| gain error after calibration (stage), % | 0.509 | 0.159 | 0.477 | 0.089 | 0.15 (0.08 at tt) | not met: calibration lands on a wrong code |
+| gain error after calibration (stage), % | 0.508 | 0.159 | 0.477 | 0.089 | 0.15 (0.08 at tt) | not met: calibration lands on a wrong code |
 | gain error at code 16 (stage, TRIM_OVR), % | 0.132 | 0.133 | 0.300 | 0.064 | printed alongside | |
 | calibration code / CAL_FAIL (stage) | 0 / 1 | 15 / 0 | 31 / 1 | 15 / 0 | | |
 | cycles to CAL_DONE (stage) | 172.3 | 172.3 | 172.3 | 172.3 | 200 | met |
 | bias settling to 1 %, us (stage) | 1.04 | 1.32 | 1.27 | 0.74 | 2.0 | met |
 | CMFB settling to 1 %, us (stage) | 0.47 | 0.67 | 0.59 | 0.34 | 2.0 | met |
 | power while integrating, mW (stage) | 2.20 | 1.78 | 1.83 | 2.65 | 5.2 at tt | met |
-| gain error at 60 MHz (stage60), % | 0.525 | | | | 0.3 (stretch) | not met (CI run); an earlier run with the old hold phase read 0.254 at code 31 |
+| gain error at 60 MHz (stage60), % | 0.525 | | | | 0.3 (stretch) | not met, code 0 |
+| gain error on three mismatch samples at tt (stage), % | 4.27, 0.82, 4.90 | | | | 0.15 | not met: code 31 on each, 3.3 to 4.3 % already at code 16 on two |
 | phase margin main / replica, deg (loop) | 87.5 / 87.5 | 99.5 / 99.5 | 93.0 / 92.9 | 83.1 / 83.2 | 55 | met |
 | common-mode phase margin main / replica, deg (loop) | 97.6 / 97.6 | 110.6 / 110.5 | 101.3 / 101.2 | 95.2 / 95.3 | 55 | met |
 | A1 / A3, dB (loop) | 41.0 / 41.1 | 42.0 / 42.1 | 39.2 / 39.3 | 40.5 / 40.5 | 36 to 46 (plan) | met |

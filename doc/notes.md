@@ -67,7 +67,7 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
   trim_dac bench at tt_1v20_27).
 - **A 5 % gain error and a 5 % leak a cycle in the first whole-stage run.** Each output step was 3.5 % short and the output
   decayed by 5 % of itself every cycle (stage bench, tt_1v20_27). The bench drove its next-stage load from pulse sources on
-  the bench clock, which lead the stage's own phases by the phase generator's delay, so the next stage's C1 was switched onto
+  the bench clock, which ran ahead of the stage's own phases by the phase generator's delay, so the next stage's C1 was switched onto
   the outputs while the transfer switches were still closed and the virtual ground was left displaced when they opened. A
   debug deck of the integrators alone reproduced it with those phases and not with the stage's own. In the filter the next
   integrator runs on the same phase lines, so the bench now drives its load from copies of the stage's phases.
@@ -78,5 +78,15 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
   stage drives its hold and coupling capacitors with a time constant of about 2.5 ns, so 3 % of the kick was still there
   when auto-zero ended; the kicks at the two samples have opposite signs, so this tail adds to the residual instead of
   cancelling, worth about ten trim steps. The hold switch now stays open for about 4.5 ns into phi1 (4.2 to 5.6 ns over the
-  corners, from a ramp charged by a copy of the OTA source bias, block hold_phase), so the first stage's capacitors see
+  corners in a transient of the block with the bias block, a working deck not kept in the project; from a ramp charged by a copy of the OTA source bias, block hold_phase), so the first stage's capacitors see
   the virtual ground only after the kick has settled.
+- **The delayed hold did not settle the codes.** With it, the CI run still found codes 0, 15, 31 and 15 at the four corners
+  (0.51 % at tt_1v20_27). Its cause is not found yet; it stays open in signoff/pending.
+- **The stage's operating point failed at ss_1v08_m40 once hold_phase was added.** Its ramp node floated in reset, when the
+  bias is off and VBP sits at VDD. A minimum PMOS on RSTB now parks the ramp at VDD during reset.
+- **Bias settling read 5.8 us.** The settling time was judged against the last value of the run, and TRIM_OVR changes the code
+  near the end, which moves VBN and VCMI. Settling is now read at the sampling instants against the value at calibration
+  start, which gives 1.04 us at tt_1v20_27 (stage bench).
+- **Mismatch samples read 3.3 to 4.3 % already at code 16.** Two of the three fixed-seed samples of the CI run have this
+  pre-calibration error against 0.13 % on the nominal netlist. The cause is not found yet (an offset that drives the replica or
+  its tie to the end of its swing is the first suspect); it stays open under gain_error_mismatch.
