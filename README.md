@@ -123,4 +123,4 @@ signoff sim`), 2026-12-23:
 
 A stage run is about twice the plan's budget of 12 CPU-minutes. The stage runs go side by side on 8 cores,
 so the CI wall time is about one stage run plus pytest; the measured wall time of the last CI run is
-32.5 minutes (1952 s, 224 CPU-minutes), SIGNOFF OPEN.
+35.5 minutes (2130 s, 254 CPU-minutes), SIGNOFF OPEN, on a clean clone of commit 2f7c454.
