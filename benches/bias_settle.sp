@@ -36,8 +36,9 @@ bcmr vcmfbr 0 v=v(vbcm)+(v(orp)+v(orn))/2-v(vcm)
 * The trim DAC at its largest code, 77.5 tail units, stands in for its gate load on VBN.
 xdac1 tail2 vbn 0 0 sg13_lv_nmos w=62u l=1u ng=62 ad=11.78p as=12.08p pd=85.56u ps=88.16u
 xdac2 tail2 vbn 0 0 sg13_lv_nmos w=15.5u l=1u ng=31 ad=3.02p as=3.02p pd=28.08u ps=28.08u
-* Calibration preamplifier tails, 24 units
-xpre vdd vbn 0 0 sg13_lv_nmos w=24u l=1u ng=24 ad=4.56p as=4.86p pd=33.12u ps=35.72u
+* Calibration preamplifier: 201 tail units on VBN and 145 source units on VBP
+xpre vdd vbn 0 0 sg13_lv_nmos w=201u l=1u ng=201 ad=38.19p as=38.57p pd=277.4u ps=280.2u
+xprep 0 vbp vdd vdd sg13_lv_pmos w=290u l=1u ng=145 ad=55.1p as=55.48p pd=351.9u ps=354.3u
 
 .control
 save v(vbn) v(vbp) v(vbnc) v(vbpc) v(vcmi) v(vcm) i(vddb)

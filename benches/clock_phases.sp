@@ -7,8 +7,8 @@ clock phase generator at 40 MHz on its switch loads
 vsupply vdd 0 {vdd}
 vclock vdd_clock 0 {vdd}
 vvcm vcm 0 {vdd/2}
-vvcalp vcalp 0 {vdd*5/6}
-vvcaln vcaln 0 {vdd/6}
+vvcalp vcalp 0 {vdd*11/12}
+vvcaln vcaln 0 {vdd/12}
 iref vdd vcmi 10u
 xmref vcmi vcmi headroom 0 sg13_lv_nmos w=3.5u l=0.2u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
 vheadroom headroom 0 0.24
@@ -44,7 +44,7 @@ xstb stb_en stb_b vdd 0 sg13g2_inv_1
 
 * DEVICE UNDER TEST
 xdut vdd_clock 0 clk clr_en az_en stb_en cal_sel cal_pol p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ sin sinb scp scpb scn scnb clr clrb az azb stb clock_phases
++ sin sinb scp scpb scn scnb clr clrb az2 az3 stb rdb clock_phases
 
 * LOADS
 * Both integrator networks, the replica's dummy next stage, both CMFB circuits and the latch are real
@@ -59,13 +59,14 @@ xload vdd 0 vcm vcm vcm vcmi p1 p1b p1e p1eb p2 p2b p2e p2eb sc_load
 xcmfb_main vdd 0 vcm vcm vcmfb_main vcm vbcm p1 p1b p2 p2b rst rstb sc_cmfb
 xcmfb_replica vdd 0 vcm vcm vcmfb_replica vcm vbcm p1 p1b p2 p2b rst rstb sc_cmfb
 xlatch vdd 0 vcmi vcmi stb decision decision_b strongarm
-xaz_load az_sense az vdd 0 sg13g2_buf_1
-xazb_load azb_sense azb vdd 0 sg13g2_buf_1
-caz az 0 6f
-cazb azb 0 6f
+xaz2_load az2_sense az2 vdd 0 sg13g2_buf_1
+xaz3_load az3_sense az3 vdd 0 sg13g2_buf_2
+caz2 az2 0 6f
+caz3 az3 0 12f
+xrdb_load hold_sense rdb vdd vdd 0 sg13g2_nand2_2
 
 .control
-save vdd clk p1 p1b p1e p1eb p2 p2b p2e p2eb sin sinb scp scpb scn scnb clr clrb az azb stb i(vclock)
+save vdd clk p1 p1b p1e p1eb p2 p2b p2e p2eb sin sinb scp scpb scn scnb clr clrb az2 az3 stb i(vclock)
 set gap_min = 1
 set gap_max = 0
 set gated_gap_min = 1
@@ -96,11 +97,11 @@ foreach duty_case 0.5 0.45 0.55
 
   * EDGE TIMES
   * Every time starts at -1, so a measure that fails is counted below instead of keeping an old value.
-  foreach line p1 p1e sin clr az p2b p2eb
+  foreach line p1 p1e sin clr az2 p2b p2eb
     let fall_$line = -1
     meas tran fall_$line when v($line)=$&half fall=1 td=$&ta > /dev/null
   end
-  foreach line p1b p1eb sinb clrb azb p2 p2e
+  foreach line p1b p1eb sinb clrb p2 p2e
     let rise_$line = -1
     meas tran rise_$line when v($line)=$&half rise=1 td=$&ta > /dev/null
   end
@@ -132,8 +133,8 @@ foreach duty_case 0.5 0.45 0.55
   meas tran fall_stb when v(stb)=$&half fall=1 td=$&tc > /dev/null
   let missing = 0
   let missing = missing + (fall_p1 lt 0) + (fall_p1e lt 0) + (fall_sin lt 0) + (fall_clr lt 0)
-  let missing = missing + (fall_az lt 0) + (fall_p2b lt 0) + (fall_p2eb lt 0) + (rise_p1b lt 0)
-  let missing = missing + (rise_p1eb lt 0) + (rise_sinb lt 0) + (rise_clrb lt 0) + (rise_azb lt 0)
+  let missing = missing + (fall_az2 lt 0) + (fall_p2b lt 0) + (fall_p2eb lt 0) + (rise_p1b lt 0)
+  let missing = missing + (rise_p1eb lt 0) + (rise_sinb lt 0) + (rise_clrb lt 0)
   let missing = missing + (rise_p2 lt 0) + (rise_p2e lt 0) + (next_fall_p2 lt 0) + (next_fall_p2e lt 0)
   let missing = missing + (next_fall_p1b lt 0) + (next_fall_p1eb lt 0) + (next_rise_p2b lt 0) + (next_rise_p2eb lt 0)
   let missing = missing + (next_rise_p1 lt 0) + (next_rise_p1e lt 0) + (fall_p1e_c lt 0) + (fall_p1e_d lt 0)
@@ -155,7 +156,7 @@ foreach duty_case 0.5 0.45 0.55
   set gap_max = "$&high"
   * gated phases against the first phi2 line to rise
   let first_phi2 = min(rise_p2, rise_p2e)
-  let low = min(min(first_phi2 - fall_sin, first_phi2 - fall_clr), first_phi2 - fall_az)*1e9
+  let low = min(first_phi2 - fall_sin, first_phi2 - fall_clr)*1e9
   let low = min(low, $gated_gap_min)
   set gated_gap_min = "$&low"
 
@@ -175,7 +176,7 @@ foreach duty_case 0.5 0.45 0.55
 
   * COMPLEMENT SKEW
   let high = max(max(abs(rise_p1b - fall_p1), abs(rise_p1eb - fall_p1e)), max(abs(rise_sinb - fall_sin), abs(rise_clrb - fall_clr)))
-  let high = max(high, max(abs(rise_azb - fall_az), max(abs(fall_p2b - rise_p2), abs(fall_p2eb - rise_p2e))))
+  let high = max(high, max(abs(fall_p2b - rise_p2), abs(fall_p2eb - rise_p2e)))
   let high = max(high, max(max(abs(next_rise_p2b - next_fall_p2), abs(next_rise_p2eb - next_fall_p2e)), max(abs(next_fall_p1b - next_rise_p1), abs(next_fall_p1eb - next_rise_p1e))))
   let high = max(high, max(abs(rise_scpb - fall_scp), abs(rise_scnb - fall_scn)))
   let high = max(high*1e12, $skew_max)
@@ -208,8 +209,8 @@ foreach duty_case 0.5 0.45 0.55
   meas tran glitch_scp max v(scp) from=$&t3 to=$&t4 > /dev/null
   meas tran glitch_scn max v(scn) from=$&t4 to=$&t5 > /dev/null
   meas tran glitch_clr max v(clr) from=$&t2 to=$&t4 > /dev/null
-  meas tran glitch_az_2 max v(az) from=$&t2 to=$&t3 > /dev/null
-  meas tran glitch_az_4 max v(az) from=$&t4 to=$&t5 > /dev/null
+  meas tran glitch_az_2 max v(az2) from=$&t2 to=$&t3 > /dev/null
+  meas tran glitch_az_4 max v(az3) from=$&t4 to=$&t5 > /dev/null
   meas tran glitch_stb max v(stb) from=$&t3_late to=$&t4 > /dev/null
   let worst = max(max(max(glitch_sin, glitch_scp), max(glitch_scn, glitch_clr)), max(max(glitch_az_2, glitch_az_4), glitch_stb))
   let high = max(worst, $glitch_max)
@@ -223,16 +224,16 @@ foreach duty_case 0.5 0.45 0.55
   set current_max = "$&high"
 
   if $duty_case = 0.5
-    let az_skew_ps = (fall_az - fall_p1e)*1e12
-    let stb_after_p1e_ns = (rise_stb - fall_p1e_c)*1e9
-    let stb_after_clk_ns = (fall_stb - clk_fall_c)*1e9
+    let az2_before_p1e_ns = (fall_p1e - fall_az2)*1e9
+    let stb_before_p1e_ns = (fall_p1e_c - rise_stb)*1e9
+    let stb_before_clk_ns = (clk_fall_c - fall_stb)*1e9
     let early_late_p1_ns = (fall_p1 - fall_p1e)*1e9
     let early_late_p2_ns = (next_fall_p2 - next_fall_p2e)*1e9
     let early_late_sin_ns = (fall_sin - rise_p1eb)*1e9
     let gap_50_min_ns = gap_case_min
     let gap_50_max_ns = gap_case_max
     let clock_50_ma = current
-    print az_skew_ps stb_after_p1e_ns stb_after_clk_ns early_late_p1_ns early_late_p2_ns early_late_sin_ns
+    print az2_before_p1e_ns stb_before_p1e_ns stb_before_clk_ns early_late_p1_ns early_late_p2_ns early_late_sin_ns
     print gap_50_min_ns gap_50_max_ns clock_50_ma
   end
 end

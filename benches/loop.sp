@@ -35,12 +35,6 @@ xm1 tail vbn vss vss sg13_lv_nmos w=62u l=1u ng=62 ad=11.78p as=12.08p pd=85.56u
 xm2 tail vbn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends bench_dac
 
-* Calibration preamplifier first pair, as a load on the main virtual ground.
-.subckt bench_preamp_pair inp inn vbn vdd vss
-xm1 vdd inp tail vss sg13_lv_nmos w=36u l=0.2u ng=8 ad=6.84p as=8.19p pd=39.04u ps=48.64u
-xm2 vdd inn tail vss sg13_lv_nmos w=36u l=0.2u ng=8 ad=6.84p as=8.19p pd=39.04u ps=48.64u
-xm3 tail vbn vss vss sg13_lv_nmos w=16u l=1u ng=16 ad=3.04p as=3.34p pd=22.08u ps=24.68u
-.ends bench_preamp_pair
 
 * One side of an integrator in phi2: C2, C1 to VCM, tie or dummy, parasitics, next stage C1.
 .subckt bench_half vg out vcm vcmi p2 p2b vdd vss
@@ -79,7 +73,9 @@ xhmp vgmp omp vcm vcmi p2 p2b vdd 0 bench_half
 xhmn vgmn omn vcm vcmi p2 p2b vdd 0 bench_half
 xhrp vgrp orp vcm vcmi p2 p2b vdd 0 bench_half
 xhrn vgrn orn vcm vcmi p2 p2b vdd 0 bench_half
-xpre vgmp vgmn vbn vdd 0 bench_preamp_pair
+* The calibration preamplifier loads the main virtual ground with its hold tracking and its auto-zero
+* switches closed, which gives its floating nodes a DC path.
+xpre vdd 0 vgmp vgmn prep pren vbn vbp vdd vdd 0 vdd cal_preamp
 
 xcmfbm vdd 0 omp omn vcmfbm vcm vbcm p1 p1b p2 p2b rst rstb sc_cmfb
 xcmfbr vdd 0 orp orn vcmfbr vcm vbcm p1 p1b p2 p2b rst rstb sc_cmfb
@@ -127,6 +123,11 @@ cap1 am ggmn 1
 cam2 ggmp 0 1
 car1 ar ggrn 1
 car2 ggrp 0 1
+
+* With the preamplifier on the main virtual ground, the operating point at ss_1v08_m40 needs a start
+* near mid-supply on the outputs; without it ngspice falls back to a transient start that leaves the
+* open-loop core off.
+.nodeset v(qmp)={vdd/2} v(qmn)={vdd/2} v(qrp)={vdd/2} v(qrn)={vdd/2} v(omp)={vdd/2} v(omn)={vdd/2} v(orp)={vdd/2} v(orn)={vdd/2}
 
 .control
 save v(amp) v(amn) v(arp) v(arn) v(omp) v(omn) v(orp) v(orn) i(vimp) i(vimn) i(virp) i(virn) v(qmp) v(qmn) v(qrp) v(qrn) i(vdd)

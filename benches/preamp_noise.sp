@@ -5,19 +5,12 @@ preamp_noise: input-referred noise of the auto-zeroed preamplifier at the strobe
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* BIAS STAND-INS
-* The bias block is built in parallel, so VBN comes from a bench current into ten diode-connected
-* tail units with a decoupling cap, VBP from one diode-connected PMOS unit, and VCMI from a
-* replica of an OTA input device at I0/2 plus a tail-headroom resistor.
-ibn vdd vbn 32u
-xmbn vbn vbn vss vss sg13_lv_nmos w=10u l=1u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
-xcbn vbn vss cap_cmim w=57.7u l=57.7u
-ibp vbp vss 3.2u
-xmbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcbp vbp vdd cap_cmim w=25u l=25u
-icm vdd vcmi 100u
-xmcm vcmi vcmi vcmi_tail vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-xrcm vcmi_tail vss vss rppd w=2u l=11.7u b=0
+* BIAS
+* The stage's own bias block, enabled, from the receiver's 10 uA.
+iiref vdd iref 10u
+ven en vss {vdd}
+venb enb vss 0
+xbias vdd vss iref en enb vbn vbnc vbp vbpc vbcm vcmi vcm vcalp vcaln bias
 
 * INPUT
 * Ideal sources drive the input, so the figure is the preamplifier's own noise.
@@ -25,13 +18,13 @@ vinp inp vcmi dc 0 ac 1
 vinn inn vcmi dc 0
 
 * DEVICE UNDER TEST
-* AZ is open as at the strobe, and the latch sits in reset as the load.
+* The auto-zero switches are open as at the strobe, the hold switch tracks, and the latch sits in reset as
+* the load.
 vaz az vss {az_on*vdd}
-vazb azb vss {(1-az_on)*vdd}
 vhold hold vss 0
 vholdb holdb vss {vdd}
 vclk clk vss 0
-xdut vdd vss inp inn outp outn vbn vbp az azb hold holdb cal_preamp
+xdut vdd vss inp inn outp outn vbn vbp az az hold holdb cal_preamp
 xlatch vdd vss outp outn clk q qb strongarm
 
 * FLOATING NODES
@@ -42,8 +35,8 @@ rhold2p xdut.x2p xdut.vref 1G noisy=0
 rhold2n xdut.x2n xdut.vref 1G noisy=0
 rhold3p xdut.x3p xdut.vref 1G noisy=0
 rhold3n xdut.x3n xdut.vref 1G noisy=0
-rholdop outp xdut.vref 1G noisy=0
-rholdon outn xdut.vref 1G noisy=0
+rholdop outp xdut.vlatch 1G noisy=0
+rholdon outn xdut.vlatch 1G noisy=0
 
 * COUPLING-CAP VOLTAGE
 ecap1p cap1p vss xdut.out1p xdut.x2p 1
@@ -51,7 +44,7 @@ ecap1n cap1n vss xdut.out1n xdut.x2n 1
 
 .control
 op
-print v(xdut.vref) v(xdut.x2p) v(xdut.x3p) v(outp) v(outn)
+print v(xdut.vref) v(xdut.x2p) v(xdut.x3p) v(outp) v(outn) v(xdut.out1p) v(xdut.hold1p) v(xdut.out2p) v(xdut.source2) v(xdut.out3p) v(xdut.source1) v(vbn) v(vbp) v(vcmi)
 
 * BAND
 * The output noise is integrated from 1 MHz to 10 GHz and divided by the mid-band gain. The

@@ -1,4 +1,8 @@
 * Whole-stage testbench body; stage.sp, stage60.sp and stage300.sp set period and cycles first.
+* Trapezoidal integration with KLU takes about 0.7 of the CPU time of gear with the default solver here
+* (16-cycle probe at tt_1v20_27). The measurement-floor test holds these options to its limit as well.
+.options klu method=trap
+
 .include ../spice/isegain_stage.sp
 .include ../spice/bias.sp
 .include ../spice/ota_main.sp
@@ -58,9 +62,10 @@ vclr clr_src 0 pwl(0 0
 rclr clr_src clr 1k
 
 * INPUT STAIRCASE
-* Five steps down, ten up and five down from each clear, the input changing in mid phi2 after each sample.
+* Five steps down, ten up and five down from each clear. The input changes 3/8 of a period after each rising
+* CLK edge, in the stage's own phi2, which follows CLK by the phase delay.
 .param s1={first_clear-1} s2={second_clear-1} s3={third_clear-1}
-.param tq={period/4}
+.param tq={3*period/8}
 vstair stair 0 pwl(0 0
 + {s1*period+tq} 0 {s1*period+tq+100p} {-vstep} {(s1+5)*period+tq} {-vstep} {(s1+5)*period+tq+100p} {vstep}
 + {(s1+15)*period+tq} {vstep} {(s1+15)*period+tq+100p} {-vstep} {(s1+20)*period+tq} {-vstep} {(s1+20)*period+tq+100p} 0
@@ -114,7 +119,8 @@ cnextcmi next_vcmi 0 10p
 + v(xdut.clrp) v(xdut.cal_sel) v(xdut.vgmp) v(xdut.vgmn) v(xdut.vgrp) v(xdut.vgrn) v(xdut.vcmi)
 + v(xdut.voutrp) v(xdut.voutrn) v(xdut.vbn) v(xdut.vbp) v(xdut.vbnc) v(xdut.vbpc) v(xdut.vbcm)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_fail)
-+ v(xdut.decision) v(xdut.stb) v(xdut.az) v(xdut.prep) v(xdut.pren) v(xdut.dac4) v(xdut.dac3) v(xdut.dac2) v(xdut.dac1) v(xdut.dac0)
++ v(xdut.decision) v(xdut.stb) v(xdut.az2) v(xdut.az3) v(xdut.hold) v(xdut.p1e) v(xdut.prep) v(xdut.pren)
++ v(xdut.xlatch.latchp) v(xdut.xlatch.latchn) v(xdut.dac4) v(xdut.dac3) v(xdut.dac2) v(xdut.dac1) v(xdut.dac0)
 
 .control
 set wr_vecnames
@@ -145,6 +151,7 @@ let vgmd = v(xdut.vgmp) - v(xdut.vgmn)
 let pred = v(xdut.prep) - v(xdut.pren)
 wrdata stage.txt v(clk) vod vid vocm vorcm vgmcm vgrcm v(xdut.vcmi) v(xdut.clrp) v(xdut.cal_sel) v(trim_ovr)
 + v(cal_done) v(cal_fail) v(rst_n) v(vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.vbnc) v(xdut.vbpc) v(xdut.vbcm)
-+ v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vgmd v(xdut.decision) v(xdut.stb) v(xdut.az) pred
++ v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vgmd v(xdut.decision) v(xdut.stb) v(xdut.az2) v(xdut.az3) pred
++ v(xdut.hold) v(xdut.p1e) v(xdut.xlatch.latchp) v(xdut.xlatch.latchn)
 + v(xdut.dac4) v(xdut.dac3) v(xdut.dac2) v(xdut.dac1) v(xdut.dac0)
 .endc

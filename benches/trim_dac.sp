@@ -31,12 +31,15 @@ xbit1 d1 bit1_b vdd 0 sg13g2_inv_1
 xbit2 d2 bit2_b vdd 0 sg13g2_inv_1
 xbit3 d3 bit3_b vdd 0 sg13g2_inv_1
 xbit4 d4 bit4_b vdd 0 sg13g2_inv_1
+* The search line is low outside calibration.
+vsearch_b search_b 0 {vdd}
+xsearch search search_b vdd 0 sg13g2_inv_1
 
 * DEVICE UNDER TEST
-xdut vdd 0 tail2 vbn d0 d1 d2 d3 d4 trim_dac
+xdut vdd 0 tail2 vbn d0 d1 d2 d3 d4 search trim_dac
 
 .control
-save i(vtail) v(tail2) v(vbn)
+save i(vtail) v(tail2) v(vbn) v(vdd)
 
 * TRANSFER
 dc vcode 0 31 1
@@ -59,8 +62,19 @@ let monotonic = vecmin(steps) gt 0
 let tail2_code0_v = v(tail2)[0]
 let tail2_code31_v = v(tail2)[31]
 print i_code0_ua i_code16_ua i_code31_ua i0_ua ratio_code0 ratio_code31 i0_to_bias
-set lsb_value = "$&lsb"
 print lsb_pct dnl_max_lsb inl_max_lsb monotonic tail2_code0_v tail2_code31_v
+
+* SEARCH OFFSET
+* While the search runs, every code sits half a step low.
+let supply_level = v(vdd)[0]
+set supply = "$&supply_level"
+set lsb_value = "$&lsb"
+alter vsearch_b dc=0
+dc vcode 0 31 1
+let in_search = i(vtail)*1e6
+let search_offset_lsb = mean(in_search - dc1.current)/$lsb_value
+print search_offset_lsb
+alter vsearch_b dc=$supply
 
 * CODE STEP
 * Settling is the last time the current is more than 0.1 LSB away from its final value.

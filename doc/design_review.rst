@@ -4,7 +4,7 @@ Design review of the plan
 The plan of the integrator was reviewed before design work by reviewers who had not written it. They
 worked concrete cases by hand and with small charge-balance scripts, without circuit simulation, and
 reported only faults they could show with a failing case. A second reading of the plan added three
-cases (12 to 14). The table keeps each finding, the fix taken into the design and what in this
+cases, numbered 23 to 25 so that the findings of the review below keep their numbers. The table keeps each finding, the fix taken into the design and what in this
 project covers it now.
 
 .. list-table::
@@ -31,16 +31,18 @@ project covers it now.
      - serious
      - Three preamplifier stages of gain at most 5, offsets stored stage by stage, linear for
        +-40 mV at auto-zero. CAL_FAIL flags a final code of 0 or 31.
-     - preamp_range bench (+-40 mV at auto-zero, then +-60 uV decided right), project row
-       range_errors at every corner; gain_error_mismatch on three seeds
+     - preamp_range bench on the stage's own phases, bias and loads (+-40 mV at auto-zero, then
+       +-60 uV decided right), project row preamp_range at every corner; gain_error_mismatch on three
+       seeds
    * - 3
      - Auto-zero and strobe were taken in unlike states: four transfers of integrated offset lay
        between them, and the auto-zero came 0.3 ns after a switch opened while the node recovered.
      - serious
      - A symmetric six-cycle decision. Both samples are taken at the end of phi1, two transfers after
        a clear, with steps of opposite sign.
-     - cal_fsm (sequence); the stage bench runs the sequence on transistors at every corner, but the
-       read-out does not yet find the right code (gain_error rows open in signoff/pending)
+     - cal_fsm (sequence); the stage bench runs the sequence on transistors at every corner and counts
+       decisions against the held latch input (readout_disagreements); the code lands about 1.2 codes
+       below the staircase's null at tt_1v20_27 (gain_error rows open in signoff/pending)
    * - 4
      - The settling sum left out the switch resistance, assumed 11.5 ns instead of about 10 ns, and
        treated the main OTA as one pole although it follows the replica through pair 2.
@@ -90,23 +92,115 @@ project covers it now.
      - minor
      - Figure corrected; Ctie to be set from a long model run.
      - the model is not built yet
-   * - 12
+   * - 23
      - The tie compared outputs from different samples (main before the transfer, replica after),
        so on a slow ramp the replica lagged a full step and calibration nulled A3/A1 about 5 % high.
      - serious
      - The tie holds Vo - Vo' of one instant: in phi1 it sits between the main and replica outputs,
        in phi2 between VCMI and the replica virtual ground in the restoring sense.
      - sc_network (tie branch); the 5 mV ramp in the model is not built yet
-   * - 13
+   * - 24
      - No configuration required the extracted core, DRC or LVS, so a wrong layout could pass every
        row.
      - serious
      - A configuration of kind analog for ota_core and the stage on its extracted netlist.
      - not built yet, listed in signoff/pending; every gain figure is marked as schematic
-   * - 14
+   * - 25
      - CLR held high from reset until CAL_DONE shorted the virtual ground at both the auto-zero and the
        strobe, so the search ended on noise at any code without a failure flag.
      - serious
      - The CLR port is ignored until CAL_DONE; only cal_fsm drives the clear switches before.
      - cal_fsm (clr passes only in RUN); an Icarus test with CLR held high from reset, which checks
        30 clear cycles in the search, 15 strobes and the right code (tests/test_cal_fsm.py)
+
+Review of the first landing
+===========================
+
+The whole stage of the first landing was run by its own CI on a clean clone, by one diagnosis run that
+saved the read-out around the first decisions, and by a forced-code sweep at tt_1v20_27 and ss_1v08_85.
+The netlists and benches were read. A second reading of the revised plan added findings 19 to 22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Read-out race: P1E fell 0.2 ns before STB and moved the main virtual ground by about 60 mV per volt
+       of output, P2 rose 0.17 ns after it, and the hold opened 0.35 ns after STB. The latch took about 3 ns,
+       decided 1, 0, 0 on held inputs of +15, +22 and +25 mV, and calibration ended at codes 0, 15 and 31.
+     - serious
+     - Every phase is delayed by about 2.5 ns. Stage 2 is released, the hold opens, stage 3 and the latch
+       input are released and the latch is strobed, all from CLK itself, and the latch resolves before P1E
+       falls. The hold tracks only in the auto-zero and strobe cycles.
+     - stage bench figure readout_disagreements (project row, every corner); preamp_range bench on the
+       stage's own phases, bias and loads: readout_resolve, readout_hold, readout_release and
+       readout_settle rows at every corner
+   * - 13
+     - No view of the error against the code: the null lies near code 20 at tt_1v20_27 and near 19 at
+       ss_1v08_85, against 16 as the starting code.
+     - serious
+     - make code-sweep with a plot in doc/
+     - not built yet, listed in signoff/pending
+   * - 14
+     - Mismatch samples read 4.3 and 4.9 % on the pair from level -1 to 0 only: the differential clear
+       empties the virtual grounds' offset charge, which the first transfer rebuilds.
+     - serious
+     - zero-input transfers after each clear before the staircase; the clear's offset step printed apart
+     - not built yet, listed in signoff/pending
+   * - 15
+     - Gain droops at the ends of the output range: at code 16 the pair errors spread over 0.29 % at
+       ss_1v08_85 and about 0.09 % at tt_1v20_27, and calibration moves every pair alike.
+     - serious
+     - output stacks with headroom for +-0.2 V per side at 1.08 V, spread within a third of the limit
+     - not built yet, listed in signoff/pending
+   * - 16
+     - bias_settle, cmfb_settle and settle_margin were read in a window that ends when calibration starts,
+       so a run with 1 s time constants passed them.
+     - serious
+     - judge each node against its settled value after calibration
+     - not built yet, listed in signoff/pending
+   * - 17
+     - CI took 65.7 minutes and 423 CPU-minutes, a stage run 45 to 48 CPU-minutes, so a 2-core machine
+       would not finish within 120 minutes.
+     - serious
+     - CI's bench runs within 4.4 times one stage run, a stage run within 0.45 of it
+     - the stage runs with trapezoidal integration and KLU (about 0.7 of the CPU time, held to the
+       measurement floor by tests/test_floor.py); the budget is not met yet, listed in signoff/pending
+   * - 18
+     - Block benches with stand-ins: preamp_range had ideal bias and phases that placed the kick after
+       HOLD, loop loaded the virtual ground with a pair unlike the preamplifier's.
+     - moderate
+     - the real neighbour blocks in the block benches
+     - preamp_range runs on bias, clock_phases, hold_phase, both networks, both loads and both CMFB
+       circuits; preamp_noise on the bias block; loop on the real cal_preamp
+   * - 19
+     - With every auto-zero switch released after the hold opens, the hold's charge lands on 400 fF in the
+       auto-zero cycle and on about 120 fF in the strobe cycle; 0.05 fC of mismatch in it is about one trim
+       step.
+     - serious
+     - stage 2's auto-zero released just before the hold opens, stage 3's after stage 2 settles
+     - preamp_range: equal inputs in both cycles, threshold within 15 uV on three fixed-seed mismatch
+       samples (rows preamp_threshold_low and preamp_threshold_high)
+   * - 20
+     - A budget in absolute CPU-minutes does not say on which machine; counted with twelve stage runs it
+       did not add up.
+     - serious
+     - budget in units of the first stage run on the same machine; the model-moving fault on model_cal
+     - not built yet, listed in signoff/pending
+   * - 21
+     - The replica works at its own output level, off the main's by the tie residual, so a gain
+       difference between the stacks costs first order, and the end pairs lie outside calibration's span.
+     - serious
+     - OTA gains within 1 % of each other over +-0.2 V per side plus that displacement; equal output
+       common modes
+     - not built yet, listed in signoff/pending
+   * - 22
+     - One zero-input transfer after a clear leaves the tie residual relaxing through the staircase.
+     - moderate
+     - wait three time constants, or less where the model shows under 0.01 % of effect
+     - not built yet, listed in signoff/pending

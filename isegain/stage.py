@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, readout
 
 BIAS_NODES = ("v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vbnc)", "v(xdut.vbpc)", "v(xdut.vbcm)", "v(xdut.vcmi)", "v(vcm)")
 TRIM_BITS = ("v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)")
@@ -66,6 +66,14 @@ def figures(folder):
         raise measure.MeasurementError("the run holds no calibrated or no pre-calibration staircase")
 
     values = {}
+
+    # Read-out: every strobe against the latch input held before it
+    found = readout.strobes(time, clock, measure.column(columns, "v(xdut.stb)"), measure.column(columns, "pred"),
+                            measure.column(columns, "v(xdut.decision)"), threshold)
+    values["readout_disagreements"] = readout.disagreements(found)
+    for name, value in readout.margins(time, columns, threshold, prefix="xdut.").items():
+        values[f"readout_{name}_margin_ns"] = value * 1e9
+
     worst = max(calibrated, key=lambda result: result.worst)
     values["gain_error_pct"] = worst.worst * 100
     values["gain_error_signed_pct"] = worst.signed * 100
@@ -112,16 +120,18 @@ def figures(folder):
     vcmi = measure.sample(time, measure.column(columns, "v(xdut.vcmi)"), [first])[0]
     for name, node in (("vg_cm_main_mv", "vgmcm"), ("vg_cm_replica_mv", "vgrcm")):
         values[name] = (measure.sample(time, measure.column(columns, node), [first])[0] - vcmi) * 1000
-    return values
+    return values, found
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        values = figures(folder)
+        values, found = figures(folder)
     except measure.MeasurementError as error:
         print(f"stage measurement failed: {error}", file=sys.stderr)
         sys.exit(1)
+    for index, item in enumerate(found):
+        print(f"strobe {index} at {item.time * 1e9:.1f} ns: latch input {item.held * 1e3:+.3f} mV, decision {item.decision}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

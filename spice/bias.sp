@@ -52,19 +52,19 @@ xc6 VBCM VSS cap_cmim w=26u l=26u $ 1 pF, the CMFB sampling capacitors are refre
 
 * REFERENCE LADDER
 xm30 top ENB VDD VDD sg13_lv_pmos w=128u l=0.13u ng=16 ad=24.32p as=26.72p pd=134.1u ps=150.7u $ about 15 Ohm, matched to the NMOS switch so VCM stays centred
-xr4 top VCALP VSS rppd w=4u l=15u b=0 $ six equal 1 kOhm segments, 200 uA at 1.2 V
-xr5 VCALP tap2 VSS rppd w=4u l=15u b=0 $ ladder segment
-xr6 tap2 VCM VSS rppd w=4u l=15u b=0 $ ladder segment
-xr7 VCM tap4 VSS rppd w=4u l=15u b=0 $ ladder segment
-xr8 tap4 VCALN VSS rppd w=4u l=15u b=0 $ ladder segment
-xr9 VCALN bottom VSS rppd w=4u l=15u b=0 $ ladder segment
+* The calibration levels sit at 11/12 and 1/12 of VDD, so two steps take the outputs to the ends of the
+* +-0.4 V range, where the specification holds the gain, and calibration nulls the error over the whole range.
+xr4 top VCALP VSS rppd w=4u l=7.5u b=0 $ 0.5 kOhm, one twelfth of the 6 kOhm ladder, 200 uA at 1.2 V
+xr5 VCALP VCM VSS rppd w=4u l=37.5u b=0 $ 2.5 kOhm, five twelfths
+xr6 VCM VCALN VSS rppd w=4u l=37.5u b=0 $ 2.5 kOhm, matched to xr5 so VCM stays centred
+xr7 VCALN bottom VSS rppd w=4u l=7.5u b=0 $ 0.5 kOhm
 xm31 bottom EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u $ about 15 Ohm
 xm32 VCALP ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum pull-down
 xm33 VCM ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum pull-down
 xm34 VCALN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum pull-down
-xc7 VCALP VSS cap_cmim w=36u l=36u $ 2 pF with 0.8 kOhm, 1.7 ns to recover from a C1 charge
+xc7 VCALP VSS cap_cmim w=36u l=36u $ 2 pF with 0.46 kOhm, 0.9 ns to recover from a C1 charge
 xc8 VCM VSS cap_cmim w=36u l=36u $ 2 pF with 1.5 kOhm, 3 ns
-xc9 VCALN VSS cap_cmim w=36u l=36u $ 2 pF with 0.8 kOhm
+xc9 VCALN VSS cap_cmim w=36u l=36u $ 2 pF with 0.46 kOhm
 
 * WIRE LOAD
 xcw1 VBN VSS cparasitic c=20f

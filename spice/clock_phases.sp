@@ -1,15 +1,26 @@
 .subckt clock_phases VDD VSS CLK CLR_EN AZ_EN STB_EN CAL_SEL CAL_POL P1 P1B P1E P1EB P2 P2B P2E P2EB
-+ SIN SINB SCP SCPB SCN SCNB CLR CLRB AZ AZB STB
++ SIN SINB SCP SCPB SCN SCNB CLR CLRB AZ2 AZ3 STB RDB
 
 * CLOCK INPUT
 xclock_b clock_b CLK VDD VSS sg13g2_inv_2 ; light load on the CLK buffer
-xclock clock clock_b VDD VSS sg13g2_inv_4 ; drives both delay chains and their first cells
+xclock clock clock_b VDD VSS sg13g2_inv_4 ; drives the phase delay and the read-out taps
+
+* PHASE DELAY
+* Every phase starts about 2.5 ns after CLK, so the read-out below can hold, strobe and decide between the
+* CLK edge and the fall of P1E, before the next stage's switches kick the virtual ground.
+xlag_1 lag_1 clock VDD VSS sg13g2_dlygate4sd3_1 ; long-channel delay, tracks the gap cells
+xlag_2 lag_2 lag_1 VDD VSS sg13g2_dlygate4sd3_1 ; long-channel delay
+xlag_3 lag_3 lag_2 VDD VSS sg13g2_dlygate4sd3_1 ; long-channel delay
+xlag_4 lag_4 lag_3 VDD VSS sg13g2_dlygate4sd3_1 ; long-channel delay
+xlag_5 lag_5 lag_4 VDD VSS sg13g2_dlygate4sd3_1 ; long-channel delay
+xlag_6 lag_6 lag_5 VDD VSS sg13g2_dlygate4sd3_1 ; long-channel delay
+xlag phase_clock lag_6 VDD VSS sg13g2_buf_4 ; both delay chains and their first cells
 
 * EARLY AND LATE TAPS
 * The gap is the delay of two dlygate4sd3 cells less one sd2 and two sd1 cells. The long-channel sd3 cells
 * slow down less from ff to ss than short-channel gates, and the subtracted cells cancel part of what is left,
 * so the gap moves by a factor of 1.45 over the corners instead of the 2.1 of a plain gate chain.
-xearly_1 early_1 clock VDD VSS sg13g2_dlygate4sd2_1 ; subtracted from the gap, sets its spread over corners
+xearly_1 early_1 phase_clock VDD VSS sg13g2_dlygate4sd2_1 ; subtracted from the gap, sets its spread over corners
 xearly_2 early_2 early_1 VDD VSS sg13g2_dlygate4sd1_1 ; subtracted from the gap
 xearly_3 early_3 early_2 VDD VSS sg13g2_dlygate4sd1_1 ; subtracted from the gap
 xearly_4 early_4 early_3 VDD VSS sg13g2_inv_2 ; FO2 into the tap driver
@@ -18,7 +29,7 @@ xlate_1 late_1 early_3 VDD VSS sg13g2_inv_1 ; weaker than early_4 by design: the
 xlate tap_late late_1 VDD VSS sg13g2_inv_4 ; six core gates
 
 * DELAYED TAPS
-xdelay_1 delay_1 clock VDD VSS sg13g2_dlygate4sd3_1 ; long-channel delay, most of the gap
+xdelay_1 delay_1 phase_clock VDD VSS sg13g2_dlygate4sd3_1 ; long-channel delay, most of the gap
 xdelay_2 delay_2 delay_1 VDD VSS sg13g2_dlygate4sd3_1 ; long-channel delay, most of the gap
 xdelay_3 delay_3 delay_2 VDD VSS sg13g2_inv_1 ; trims the gap centre, minimum size
 xdelay_4 delay_4 delay_3 VDD VSS sg13g2_inv_1 ; trims the gap centre, minimum size
@@ -45,9 +56,6 @@ xcore_sin core_sin tap_late CAL_SEL tap_gate VDD VSS sg13g2_nor3_2 ; two driver 
 xcore_scp core_scp tap_late cal_sel_b CAL_POL tap_gate VDD VSS sg13g2_nor4_1 ; light branches
 xcore_scn core_scn tap_late cal_sel_b cal_pol_b tap_gate VDD VSS sg13g2_nor4_1 ; light branches
 xcore_clr core_clr tap_late clr_en_b tap_gate VDD VSS sg13g2_nor3_1 ; light branches
-xaz_on az_on az_en_b tap_gate VDD VSS sg13g2_nor2_1 ; static enable, minimum
-xaz_off az_off az_on VDD VSS sg13g2_inv_1 ; static enable, minimum
-xcore_stb core_stb stb_en_b clock_b P1E VDD VSS sg13g2_nor3_1 ; one latch clock
 
 * P1 DRIVERS
 xp1_pre p1_pre core_p1 VDD VSS sg13g2_inv_2 ; FO8 into the driver
@@ -59,15 +67,10 @@ xp1b_drive P1B p1b_pre2 VDD VSS sg13g2_inv_8 ; 120 fF of gates and wire
 * P1E DRIVERS
 xp1e_pre p1e_pre core_p1e VDD VSS sg13g2_inv_1 ; FO8, holds P1E back to its complement
 xp1e_drive P1E p1e_pre VDD VSS sg13g2_inv_8 ; 120 fF of gates and wire
-xp1eb_pre1 p1eb_pre1 core_p1e VDD VSS sg13g2_inv_2 ; also drives the AZ gate
+xp1eb_pre1 p1eb_pre1 core_p1e VDD VSS sg13g2_inv_2 ; FO3 into the next stage
 xp1eb_pre2_a p1eb_pre2 p1eb_pre1 VDD VSS sg13g2_inv_4 ; with the inv_2 beside it, FO4 into the driver
 xp1eb_pre2_b p1eb_pre2 p1eb_pre1 VDD VSS sg13g2_inv_2 ; makes the stage six units wide
 xp1eb_drive P1EB p1eb_pre2 VDD VSS sg13g2_inv_16 ; 165 fF of PMOS gates and wire
-
-* AZ DRIVERS
-* AZ and AZB are taken from the P1EB branch, so they open exactly with the early phase.
-xaz_drive AZ p1eb_pre1 az_off VDD VSS sg13g2_nor2_1 ; 30 fF of preamplifier switches and wire, falls with P1E
-xazb_drive AZB az_on p1eb_pre2 VDD VSS sg13g2_nand2_2 ; stronger pull-up keeps pace with P1EB
 
 * P2 DRIVERS
 xp2_pre1 p2_pre1 core_p2 VDD VSS sg13g2_inv_2 ; three stages for the heaviest line
@@ -117,7 +120,30 @@ xclrb_pre1 clrb_pre1 core_clr VDD VSS sg13g2_inv_1 ; three light stages track CL
 xclrb_pre2 clrb_pre2 clrb_pre1 VDD VSS sg13g2_inv_2 ; FO2 into the driver
 xclrb_drive CLRB clrb_pre2 VDD VSS sg13g2_inv_4 ; 60 fF of gates and wire
 
-* STB DRIVER
+* READ-OUT TAPS
+* These follow CLK without the phase delay. In the auto-zero cycle stage 2 is released first, fully off
+* before the hold switch starts to open so that both cycles take the hold's charge alike, then the hold
+* opens, then stage 3 and the latch input are released. In the strobe cycle the latch is clocked from the
+* same late tap and released by the gate tap in phi2, so the latch holds its decision in phi1. The enables
+* change early in phi1, and a tap of the phase delay (for the auto-zero lines) or the gate tap (for STB)
+* keeps every read-out line low until then, so no runt pulse reaches the preamplifier or the latch.
+xread_late_1 read_late_1 clock VDD VSS sg13g2_dlygate4sd3_1 ; stage 2 settles on the held value meanwhile
+xread_late_2 read_late_2 read_late_1 VDD VSS sg13g2_dlygate4sd3_1 ; stage 2 settles on the held value meanwhile
+xread_late_b read_late_b read_late_2 VDD VSS sg13g2_inv_1 ; one gate input
+xread_1 read_1 clock VDD VSS sg13g2_inv_1 ; six inverters after the stage-2 release
+xread_2 read_2 read_1 VDD VSS sg13g2_inv_1 ; six inverters after the stage-2 release
+xread_3 read_3 read_2 VDD VSS sg13g2_inv_1 ; six inverters after the stage-2 release
+xread_4 read_4 read_3 VDD VSS sg13g2_inv_1 ; six inverters after the stage-2 release
+xread_5 read_5 read_4 VDD VSS sg13g2_inv_1 ; six inverters after the stage-2 release
+xread_6 read_6 read_5 VDD VSS sg13g2_inv_1 ; six inverters after the stage-2 release
+xread RDB read_6 VDD VSS sg13g2_inv_2 ; hold gate and wire
+xcore_az2 core_az2 az_en_b clock lag_3 VDD VSS sg13g2_nor3_1 ; released one gate after CLK
+xaz2_pre az2_pre core_az2 VDD VSS sg13g2_inv_1 ; light line, minimum
+xaz2_drive AZ2 az2_pre VDD VSS sg13g2_inv_2 ; two small switches and wire
+xcore_az3 core_az3 az_en_b read_late_2 lag_3 VDD VSS sg13g2_nor3_1 ; released from the late tap
+xaz3_pre az3_pre core_az3 VDD VSS sg13g2_inv_1 ; light line, minimum
+xaz3_drive AZ3 az3_pre VDD VSS sg13g2_inv_2 ; four small switches and wire
+xcore_stb core_stb stb_en_b read_late_b tap_gate VDD VSS sg13g2_nor3_1 ; rises with the late tap, falls with the gate tap
 xstb_pre stb_pre core_stb VDD VSS sg13g2_inv_1 ; light line, minimum
 xstb_drive STB stb_pre VDD VSS sg13g2_inv_4 ; latch clock and wire, fast edge for the decision
 
@@ -138,7 +164,8 @@ xcw_scn SCN VSS cparasitic c=10f ; route over both networks
 xcw_scnb SCNB VSS cparasitic c=10f ; route over both networks
 xcw_clr CLR VSS cparasitic c=20f ; route over both networks
 xcw_clrb CLRB VSS cparasitic c=20f ; route over both networks
-xcw_az AZ VSS cparasitic c=20f ; route to the preamplifier
-xcw_azb AZB VSS cparasitic c=20f ; route to the preamplifier
+xcw_az2 AZ2 VSS cparasitic c=20f ; route to the preamplifier
+xcw_az3 AZ3 VSS cparasitic c=20f ; route to the preamplifier
+xcw_rdb RDB VSS cparasitic c=10f ; route to the hold gate
 xcw_stb STB VSS cparasitic c=10f ; route to the latch
 .ends

@@ -10,7 +10,7 @@ xbias VDD VSS IREF rstb rst vbn vbnc vbp vbpc vbcm vcmi VCM vcalp vcaln bias
 
 * OTAS AND TRIM
 xcore VDD VSS vgmp vgmn vgrp vgrn vcmi VOUTP VOUTN voutrp voutrn vbn vbnc vbp vbpc vcmfbm vcmfbr tail2 ota_core
-xdac VDD VSS tail2 vbn dac0 dac1 dac2 dac3 dac4 trim_dac
+xdac VDD VSS tail2 vbn dac0 dac1 dac2 dac3 dac4 cal_sel trim_dac
 xcmfbm VDD VSS VOUTP VOUTN vcmfbm VCM vbcm p1 p1b p2 p2b rst rstb sc_cmfb
 xcmfbr VDD VSS voutrp voutrn vcmfbr VCM vbcm p1 p1b p2 p2b rst rstb sc_cmfb
 
@@ -24,11 +24,11 @@ xloadr VDD VSS voutrp voutrn VCM vcmi p1 p1b p1e p1eb p2 p2b p2e p2eb sc_load
 
 * CLOCKS
 xclk VDD VSS CLK clr_en az_en stb_en cal_sel cal_pol p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ sin sinb scp scpb scn scnb clrp clrpb az azb stb clock_phases
++ sin sinb scp scpb scn scnb clrp clrpb az2 az3 stb rdb clock_phases
 
 * CALIBRATION READ-OUT
-xhold VDD VSS p2 vbp rstb hold holdb hold_phase
-xpre VDD VSS vgmp vgmn prep pren vbn vbp az azb hold holdb cal_preamp
+xhold VDD VSS rdb p1b vbp rstb az_en stb_en hold holdb hold_phase
+xpre VDD VSS vgmp vgmn prep pren vbn vbp az2 az3 hold holdb cal_preamp
 xlatch VDD VSS prep pren stb decision decisionb strongarm
 
 * LOGIC

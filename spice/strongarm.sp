@@ -1,18 +1,18 @@
 .subckt strongarm VDD VSS INP INN CLK Q QB
 
 * CLOCK
-xclkb clkb CLK VDD VSS sg13g2_inv_1 $ smallest cell, five light gates
+xclkb clkb CLK VDD VSS sg13g2_inv_2 $ the tail and four reset gates, a sharp start
 
 * INPUT PAIR
-xm0 common clkb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ weak tail: a long integration divides the xm3 and xm4 offset
-xm1 drainp INP common common sg13_lv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ 8 um2 per device for the pair offset
-xm2 drainn INN common common sg13_lv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ 8 um2 per device for the pair offset
+xm0 common clkb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ decides within 1 ns at ss_1v08_m40, before P1E falls
+xm1 drainp INP common common sg13_lv_pmos w=16u l=0.25u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ 4 um2 per device, the shortest that keeps the offset near 3 mV
+xm2 drainn INN common common sg13_lv_pmos w=16u l=0.25u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ as xm1
 
 * REGENERATION
-xm3 latchp latchn drainp drainp sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ 4 um2, its offset share stays below the pair's
-xm4 latchn latchp drainn drainn sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ 4 um2, its offset share stays below the pair's
-xm5 latchp latchn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2 um2, a small offset share
-xm6 latchn latchp VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2 um2, a small offset share
+xm3 latchp latchn drainp drainp sg13_lv_pmos w=8u l=0.25u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ short for fast regeneration, its offset is divided by the integration gain
+xm4 latchn latchp drainn drainn sg13_lv_pmos w=8u l=0.25u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ as xm3
+xm5 latchp latchn VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ short for fast regeneration
+xm6 latchn latchp VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as xm5
 xcwp latchp VSS cparasitic c=2f
 xcwn latchn VSS cparasitic c=2f
 xcwdp drainp VSS cparasitic c=2f

@@ -1,4 +1,4 @@
-.subckt trim_dac VDD VSS TAIL2 VBN D0 D1 D2 D3 D4
+.subckt trim_dac VDD VSS TAIL2 VBN D0 D1 D2 D3 D4 SEARCH
 
 * BIT COMPLEMENTS
 xd0_b d0_b D0 VDD VSS sg13g2_inv_1 ; a few switch gates
@@ -6,6 +6,7 @@ xd1_b d1_b D1 VDD VSS sg13g2_inv_1 ; a few switch gates
 xd2_b d2_b D2 VDD VSS sg13g2_inv_1 ; a few switch gates
 xd3_b d3_b D3 VDD VSS sg13g2_inv_1 ; a few switch gates
 xd4_b d4_b D4 VDD VSS sg13g2_inv_1 ; a few switch gates
+xsearch_b search_b SEARCH VDD VSS sg13g2_inv_1 ; two switch gates
 
 * GATE SWITCHES
 * Each bit is switched at its unit gates, so TAIL2 sees no series switch and keeps its 0.2 V of headroom.
@@ -30,13 +31,21 @@ xm_on4_p gate4 d4_b VBN VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=
 xm_off4_n gate4 d4_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; full gate drive to VSS, minimum
 xm_off4_p gate4 D4 VSS VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; only completes the gate, minimum
 
+* HALF UNIT
+* The half unit is off while the search runs, so each test code sits half a step low and the search ends
+* on the code nearest the null rather than the one below it.
+xm_on_h_n gate_half search_b VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; one small gate, minimum
+xm_on_h_p gate_half SEARCH VBN VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same width as its NMOS
+xm_off_h_n gate_half SEARCH VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; full gate drive to VSS, minimum
+xm_off_h_p gate_half search_b VSS VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; only completes the gate, minimum
+
 * FIXED PART
-* 46.5 units as one 46-finger device and one half-width device. The kit draws Vt and beta mismatch from the
+* 46.5 units as one 46-finger device and the half unit above. The kit draws Vt and beta mismatch from the
 * total gate area (sigma over sqrt(W L)), so a many-finger device mismatches as its units would together.
 * The half unit is a single device of half the width: its narrow-width error (0.45 to 0.55 of a unit over
 * the corners) stays below 0.05 LSB.
 xm_fixed TAIL2 VBN VSS VSS sg13_lv_nmos w=46u l=1u ng=46 ad=8.74p as=9.04p pd=63.48u ps=66.08u ; 46 tail units at I0/62 each
-xm_fixed_half TAIL2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; half a unit, completes 46.5
+xm_fixed_half TAIL2 gate_half VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; half a unit, completes 46.5 outside the search
 
 * BITS
 * Bit k is 2^k tail units as one device of 2^k fingers, so each bit has its own mismatch draw.

@@ -18,6 +18,14 @@ def bench_options():
         return tomllib.load(handle)["spice"]["options"]
 
 
+def stage_options():
+    """The options line of the whole-stage testbench, which adds to the configuration's."""
+    lines = [line for line in (ROOT / "benches/stage_body.spi").read_text().splitlines()
+             if line.lower().startswith(".options")]
+    assert len(lines) == 1, "the stage testbench must set its options on one line"
+    return lines[0].split(None, 1)[1]
+
+
 def run_ideal(folder, options):
     deck = (ROOT / "tests/cases/ideal_integrator.sp").read_text()
     deck = deck.replace(".control", f".option {options}\n\n.control", 1)
@@ -42,3 +50,9 @@ def test_floor_with_the_bench_options(tmp_path):
     assert result.worst < 2e-5
     assert result.worst == pytest.approx(1.1e-6, abs=0.5e-6)
     assert np.isfinite(result.mean)
+
+
+def test_floor_with_the_stage_options(tmp_path):
+    result = run_ideal(tmp_path, f"{bench_options()} {stage_options()}")
+    assert result.worst < 2e-5
+    assert result.worst == pytest.approx(1.1e-6, abs=0.5e-6)

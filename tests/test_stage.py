@@ -19,7 +19,7 @@ def supply(monkeypatch):
 
 def run_figures(tmp_path, **settings):
     run = make_stage_run.write_run(tmp_path, make_stage_run.Run(**settings))
-    return run, stage.figures(tmp_path)
+    return run, stage.figures(tmp_path)[0]
 
 
 # NOMINAL RUN
@@ -118,3 +118,32 @@ def test_unknown_supply_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD")
     with pytest.raises(measure.MeasurementError):
         stage.figures(tmp_path)
+
+
+# READ-OUT
+def test_readout_figures_of_a_clean_run(tmp_path):
+    run, values = run_figures(tmp_path)
+    assert values["readout_disagreements"] == 0
+    # edges at the shares of the period set by the generator, each read at half the supply
+    assert values["readout_resolve_margin_ns"] == pytest.approx((0.104 - 0.08) * 25, abs=0.02)
+    assert values["readout_hold_margin_ns"] == pytest.approx((0.104 - 0.012) * 25, abs=0.02)
+    assert values["readout_release_margin_ns"] == pytest.approx((0.012 - 0.0072) * 25, abs=0.02)
+    assert values["readout_settle_margin_ns"] == pytest.approx((0.06 - 0.012) * 25, abs=0.02)
+
+
+@pytest.mark.parametrize("wrong", [0, 14])
+def test_readout_counts_a_decision_against_its_input(tmp_path, wrong):
+    held = [(-1) ** index * 1e-3 * (index + 1) for index in range(15)]
+    decisions = [int(value > 0) for value in held]
+    decisions[wrong] = 1 - decisions[wrong]
+    _, values = run_figures(tmp_path, held=held, decisions=decisions)
+    assert values["readout_disagreements"] == 1
+
+
+def test_readout_in_the_dead_band_is_not_a_disagreement(tmp_path):
+    held = [(-1) ** index * 1e-3 * (index + 1) for index in range(15)]
+    held[3] = 0.2e-3
+    decisions = [int(value > 0) for value in held]
+    decisions[3] = 0
+    _, values = run_figures(tmp_path, held=held, decisions=decisions)
+    assert values["readout_disagreements"] == 0

@@ -18,7 +18,14 @@ PATTERN = [-1] * 5 + [1] * 10 + [-1] * 5
 COLUMNS = ["v(clk)", "vod", "vid", "vocm", "vorcm", "vgmcm", "vgrcm", "v(xdut.vcmi)", "v(xdut.clrp)",
            "v(xdut.cal_sel)", "v(trim_ovr)", "v(cal_done)", "v(cal_fail)", "v(rst_n)", "v(vcm)",
            "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vbnc)", "v(xdut.vbpc)", "v(xdut.vbcm)",
+           "v(xdut.stb)", "pred", "v(xdut.decision)", "v(xdut.az2)", "v(xdut.az3)", "v(xdut.hold)", "v(xdut.p1e)",
+           "v(xdut.xlatch.latchp)", "v(xdut.xlatch.latchn)",
            "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
+
+# Read-out events after each rising CLK edge, as shares of the period (25 ns): stage 2 released at
+# 0.18 ns, hold at 0.3 ns, stage 3 released and latch strobed at 1.5 ns, latch nodes apart by half the
+# supply at 2 ns, P1E falling at 2.6 ns.
+AZ2_FALL, HOLD_RISE, STB_RISE, RESOLVED, P1E_FALL = 0.0072, 0.012, 0.06, 0.08, 0.104
 
 
 @dataclass
@@ -37,6 +44,9 @@ class Run:
     bias_tau: dict = field(default_factory=lambda: {"v(xdut.vbn)": 80e-9, "v(xdut.vbp)": 60e-9})
     cm_tau: dict = field(default_factory=lambda: {"vocm": 150e-9, "vorcm": 120e-9})
     vg_cm_offset: tuple = (0.006, -0.004)
+    # latch input before each strobe, V, and the decisions (None: the sign of that input)
+    held: list = field(default_factory=lambda: [(-1) ** index * 1e-3 * (index + 1) for index in range(15)])
+    decisions: list = None
 
 
 def _settle(t, start, tau, final, initial=0.0):
@@ -50,7 +60,9 @@ def _times(cycles):
     times = []
     for cycle in range(cycles):
         base = cycle * PERIOD
-        for share in (0.0, 0.002, 0.08, 0.125, 0.25, 0.252, 0.375, 0.45, 0.5, 0.502, 0.625, 0.75, 0.752, 0.875):
+        for share in (0.0, 0.002, 0.006, 0.0072, 0.0084, 0.0108, 0.012, 0.0132, 0.058, 0.06, 0.062, 0.078, 0.08,
+                      0.082, 0.102, 0.104, 0.106, 0.125, 0.25, 0.252, 0.375, 0.45, 0.5, 0.502, 0.6, 0.625, 0.75, 0.752,
+                      0.875):
             times.append(base + share * PERIOD)
     times.append(cycles * PERIOD)
     return times
@@ -101,6 +113,44 @@ def write_run(folder, run=None):
         share = t / PERIOD - cycle
         return inputs[min(cycle + 1 if share > 0.25 else cycle, run.cycles)]
 
+    # Decisions: auto-zero at the end of the third cycle of each six, strobe at the end of the sixth
+    first = run.release + math.ceil(run.cal_start)
+    strobe_cycles = [first + 6 * index + 6 for index in range(len(run.held))]
+    zero_cycles = [cycle - 3 for cycle in strobe_cycles]
+    decided = run.decisions or [int(value > 0) for value in run.held]
+
+    def edge(share, at_share, rising):
+        # a 50 ps edge centred on at_share
+        position = (share - at_share) / 0.002 + 0.5
+        level = min(max(position, 0.0), 1.0)
+        return VDD * (level if rising else 1 - level)
+
+    def readout(t):
+        cycle = int(t // PERIOD)
+        share = t / PERIOD - cycle
+        done_strobes = [index for index, strobe in enumerate(strobe_cycles) if strobe < cycle or
+                        (strobe == cycle and share >= RESOLVED + 0.002)]
+        latest = done_strobes[-1] if done_strobes else None
+        upcoming = [index for index, strobe in enumerate(strobe_cycles) if strobe >= cycle]
+        values = {
+            "v(xdut.hold)": edge(share, HOLD_RISE, True) if share < 0.3 else 0.0,
+            "v(xdut.p1e)": edge(share, P1E_FALL, False) if share < 0.3 else edge(share, 0.6, True),
+            "pred": run.held[upcoming[0]] if upcoming else 0.0,
+            "v(xdut.decision)": VDD * decided[latest] if latest is not None else 0.0,
+            "v(xdut.stb)": 0.0, "v(xdut.az2)": 0.0, "v(xdut.az3)": 0.0,
+            "v(xdut.xlatch.latchp)": 0.0, "v(xdut.xlatch.latchn)": 0.0,
+        }
+        if cycle in strobe_cycles and share < 0.3:
+            values["v(xdut.stb)"] = edge(share, STB_RISE, True) if share < 0.2 else 0.0
+            side = "v(xdut.xlatch.latchp)" if decided[strobe_cycles.index(cycle)] else "v(xdut.xlatch.latchn)"
+            values[side] = VDD * min(max((share - RESOLVED) / 0.004 + 0.5, 0.0), 1.0)
+        if cycle in zero_cycles and share < 0.3:
+            values["v(xdut.az2)"] = edge(share, AZ2_FALL, False)
+            values["v(xdut.az3)"] = edge(share, STB_RISE, False)
+        if cycle + 1 in zero_cycles and share >= 0.6:
+            values["v(xdut.az2)"] = values["v(xdut.az3)"] = VDD
+        return values
+
     bits = [(run.code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     rows = []
     for t in _times(run.cycles):
@@ -137,6 +187,7 @@ def write_run(folder, run=None):
             "v(xdut.vbpc)": _settle(t, release_time, 40e-9, 0.51, VDD),
             "v(xdut.vbcm)": _settle(t, release_time, 40e-9, 0.40),
         }
+        row.update(readout(t))
         for name, bit in zip(COLUMNS[-5:], bits):
             row[name] = VDD * bit if done else 0.0
         rows.append((t, [row[name] for name in COLUMNS]))

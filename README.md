@@ -21,7 +21,8 @@ SystemVerilog, run inside ngspice through d_cosim on Icarus in the whole-stage t
              │                              └──> cal_preamp ──> strongarm ──> cal_fsm ──> trim_dac ──> pair-2 tail
              └──> sc_network (replica) ─── VGr ──> ota_replica pair 1 ──> VOUTRP/VOUTRN
                     tie: Vo - Vo' into VGr                                  sc_load (dummy of the next stage)
- CLK ──> clock_phases ──> P1, P1E, P2, P2E, complements, gated input, calibration steps, CLR, AZ, strobe
+ CLK ──> clock_phases ──> P1, P1E, P2, P2E, complements, gated input, calibration steps, CLR, AZ2, AZ3, strobe
+                      └──> hold_phase ──> HOLD of the preamplifier
  IREF, RST_N ──> bias ──> VBN, VBNC, VBP, VBPC, VBCM, VCMI, VCM, VCALP, VCALN       sc_cmfb on each OTA
 ```
 
@@ -35,8 +36,9 @@ SystemVerilog, run inside ngspice through d_cosim on Icarus in the whole-stage t
 | sc_cmfb | spice/sc_cmfb.sp | switched-capacitor common-mode feedback, one per OTA |
 | clock_phases | spice/clock_phases.sp | non-overlapping phases, early phases, complements and gating |
 | bias | spice/bias.sp | IREF mirrors, cascode biases, VCMI replica, VCM and calibration ladder, power-down |
-| trim_dac | spice/trim_dac.sp | I = I0 (0.75 + code/62) for the main pair-2 tail |
-| cal_preamp | spice/cal_preamp.sp | three auto-zeroed stages of gain at most 5 |
+| trim_dac | spice/trim_dac.sp | I = I0 (0.75 + code/62) for the main pair-2 tail, half a step lower while the search runs |
+| cal_preamp | spice/cal_preamp.sp | three auto-zeroed stages of gain at most 5, a hold behind the first, released stage by stage |
+| hold_phase | spice/hold_phase.sp | HOLD: opens at the end of phi1, tracks from 3 ns after P1 rises, in the decision cycles only |
 | strongarm | spice/strongarm.sp | StrongARM latch with SR latch |
 | isegain_stage | spice/isegain_stage.sp | the stage, with kit inverters between the logic and every analog control |
 | cal_fsm | rtl/cal_fsm.sv | settle wait, SAR search with a majority of three, override, status |
@@ -47,12 +49,12 @@ SystemVerilog, run inside ngspice through d_cosim on Icarus in the whole-stage t
 |---|---|---|
 | VDD, VSS | supply | 1.2 V core supply |
 | IREF | in | 10 uA reference current into the macro |
-| CLK | in | 40 MHz clock; phi1 (sampling, output valid) while low, phi2 (transfer) while high |
+| CLK | in | 40 MHz clock; phi1 (sampling, output valid) while low, phi2 (transfer) while high; the stage's own phases follow CLK by about 2.5 ns (tt) |
 | RST_N | in | low: bias off, integrators and CMFB preset, logic reset; calibration starts at release |
 | CAL_EN | in | 1: calibrate after reset; 0: hold code 16 |
 | TRIM_OVR, TRIM_IN[4:0] | in | the DAC takes TRIM_IN while TRIM_OVR is high |
 | CLR | in | clears both integrators in the next phi1, once calibration is done |
-| VINP, VINN | in | differential input, common mode at VCM +-20 mV, sampled at the end of phi1 |
+| VINP, VINN | in | differential input, common mode at VCM +-20 mV, sampled when the stage's phi1 ends, about 2.5 ns after CLK rises (tt) |
 | VOUTP, VOUTN | out | differential output, +-0.4 V, valid in phi1 |
 | VCM | out | VDD/2 reference for the driving stage |
 | TRIM[4:0], CAL_DONE, CAL_FAIL | out | code found, calibration done, final code of 0 or 31 |

@@ -81,7 +81,7 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
   corners in a transient of the block with the bias block, a working deck not kept in the project; from a ramp charged by a copy of the OTA source bias, block hold_phase), so the first stage's capacitors see
   the virtual ground only after the kick has settled.
 - **The delayed hold did not settle the codes.** With it, the CI run still found codes 0, 15, 31 and 15 at the four corners
-  (0.51 % at tt_1v20_27). Its cause is not found yet; it stays open in signoff/pending.
+  (0.51 % at tt_1v20_27). The cause was the instant of the read-out, and the next section has the repair.
 - **The stage's operating point failed at ss_1v08_m40 once hold_phase was added.** Its ramp node floated in reset, when the
   bias is off and VBP sits at VDD. A minimum PMOS on RSTB now parks the ramp at VDD during reset.
 - **Bias settling read 5.8 us.** The settling time was judged against the last value of the run, and TRIM_OVR changes the code
@@ -90,3 +90,72 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
 - **Mismatch samples read 3.3 to 4.3 % already at code 16.** Two of the three fixed-seed samples of the CI run have this
   pre-calibration error against 0.13 % on the nominal netlist. The cause is not found yet (an offset that drives the replica or
   its tie to the end of its swing is the first suspect); it stays open under gain_error_mismatch.
+
+## Calibration read-out
+
+We rebuilt the read-out around one rule: both samples of a decision are taken at one instant before any switch
+of the cycle's end moves, and the latch has decided before the next stage's switches kick the virtual ground.
+
+- **The hold opened after the kicks it was meant to avoid.** HOLD followed P2 and opened 0.35 ns after STB, while
+  P1E had already fallen 0.2 ns before STB and moved the main virtual ground by 60 mV per volt of output, and P2
+  moved it by 170 mV just after. The latch took about 3 ns and integrated both kicks, so at tt_1v20_27 it decided
+  1, 0, 0 on held inputs of +15, +22 and +25 mV. We now delay every phase by five long-channel delay cells
+  (about 2.5 ns at tt_1v20_27) and take the read-out lines from CLK itself: stage 2 is released 0.18 ns after CLK,
+  the hold opens 0.12 ns later from four more inverters, stage 3, the latch input and STB follow after about
+  1.4 ns, and P1E falls about 2.6 ns after CLK. The input is sampled when P1 falls, so the stage's input must
+  hold until then (the stage bench changes it 3/8 of a period after CLK).
+- **A runt strobe early in the strobe cycle.** STB was CLK-late and STB_EN, and STB_EN rises in the first half
+  nanosecond of phi1 while the late tap is still high (preamp_range, tt_1v20_27). The gate tap now also releases
+  STB, so STB is high only from the late tap to the gate tap. The auto-zero lines are gated by a tap of the
+  phase delay for the same reason.
+- **The latch took 1.3 to 2.2 ns and decided after P1E fell.** At the strobe its tail pushed the floating latch
+  inputs from 0.45 V to 0.9 V through the input pair, so the PMOS pair sat near its threshold. The latch input now
+  returns to a 0.19 V level of its own during auto-zero, the input pair and the regeneration devices are
+  0.25 um long and the tail is four times wider: the latch resolves about 0.5 ns after STB at tt_1v20_27, 1.2 ns
+  before P1E falls (preamp_range). Its offset grows with the shorter pair; it is divided by the preamplifier's
+  gain of about 25.
+- **Stage 1 settled more slowly in the auto-zero cycle.** With stage 2's input held, the first coupling capacitor
+  loaded stage 1 (200 fF against 16 fF when it floats), and the 0.5 um auto-zero switch added its resistance,
+  so the held value lagged by 0.2 mV at the hold instant in the auto-zero cycle only (preamp_range, tt_1v20_27).
+  A faster stage 1 (1.15 kOhm loads, 630 uA) and a wider auto-zero switch leave both cycles within 20 uV.
+- **The hold's own charge depends on the stage-1 output, and stage 2 did not settle on it before stage 3 was
+  released.** At 40 mV of offset the hold step at stage 2's input was 2 mV. Stage 2 now has 3.8 kOhm loads and a
+  50 fF second coupling capacitor (0.2 ns while stage 3 auto-zeroes), and stage 3 is released about 1.3 ns after
+  the hold opens. A band-limiting capacitor on the stage-3 output (140 fF) cut the noise estimate to 58 uV but
+  left a quarter of the same step unsettled at the strobe, which moved the threshold by 160 uV at 40 mV of offset;
+  we took it out again.
+- **Noise against tracking speed.** The noise estimate over the preamplifier's band falls with a larger hold
+  capacitor, and the tracking time constant rises with it. With 1 pF the estimate was 54.6 uV, but the held value
+  carried 0.24 mV of the next stage's kick in opposite signs in the two cycles; with 300 fF the tracking settled
+  and the estimate was 104 uV. We use 500 fF with a 150 fF first coupling capacitor (the sampled noise of the
+  stage-2 auto-zero is about 50 uV at the input there), which gives 92 uV at tt_1v20_27 (preamp_noise). The row
+  stays open.
+- **Large jumps reached the floating coupling nodes in every clear.** While the hold tracked in every cycle, a
+  clear stepped the held value by the stage-1 gain times the virtual ground's offset, stages 2 and 3 swung to
+  their limits and the latch input went below ground, where the switch junction drained the stored charge. The
+  hold now tracks only in the auto-zero and strobe cycles (HOLD gated by AZ_EN or STB_EN), so each sample starts
+  from the one before. At +5 mV of offset the sweep then reads 30 mV per mV at the latch input, in even steps
+  (preamp_range, tt_1v20_27).
+- **The hold's charge landed partly through the stage-2 auto-zero switch.** With the hold 0.12 ns after the
+  release, the held step at stage 2's input was 1.63 mV in the auto-zero cycle and 1.73 mV in the strobe cycle
+  at 40 mV of offset. Two more inverters before HOLD give 0.22 ns.
+
+## Gain error after calibration at tt_1v20_27
+
+Each attempt is a `signoff sim` of the stage bench at tt_1v20_27 on the schematic.
+
+1. First landing, hold delayed to 4 ns into phi1: calibration ended at code 0 with CAL_FAIL, 0.508 %.
+2. Read-out before P1E falls (the section above): code 17, 0.091 %, no decision against its held input. The
+   latch inputs at the tested codes 16, 24, 20, 18 and 17 were +2.7, -19.3, -8.3, -2.7 and +0.1 mV, so the
+   search nulls the residual at code 17.0. The main virtual ground itself, read in the stage's waveform at the
+   end of phi1 and at the end of phi2, nulls at code 17.3 to 17.4.
+3. Calibration over the whole range (levels at 11/12 and 1/12 of VDD, outputs at +-0.4 V), the trim DAC half a
+   step low during the search so that it rounds, and the hold tracking only in the decision cycles: code 17,
+   0.0916 %. The residual now nulls at code 17.2.
+
+In every attempt the staircase's pair errors form a bowl: at code 17 they run from 0.000 % at mid-scale to
++0.058 % between +0.32 and +0.4 V and +0.092 % between -0.4 and -0.32 V, and they fall by about 0.021 % a code.
+The mean error nulls near code 18.6, where the worst pair would be about 0.05 %. So the residual's null lies
+about 1.2 codes below the staircase's, which is not found in the read-out (its own threshold is within 20 uV),
+and the bowl leaves at least 0.05 % at the best code. The next steps are the output stacks (the bowl) and a
+forced-code sweep of the residual against the staircase. The row stays open.
