@@ -124,14 +124,25 @@ cam2 ggmp 0 1
 car1 ar ggrn 1
 car2 ggrp 0 1
 
-* With the preamplifier on the main virtual ground, the operating point at ss_1v08_m40 needs a start
-* near mid-supply on the outputs; without it ngspice falls back to a transient start that leaves the
-* open-loop core off.
-.nodeset v(qmp)={vdd/2} v(qmn)={vdd/2} v(qrp)={vdd/2} v(qrn)={vdd/2} v(omp)={vdd/2} v(omn)={vdd/2} v(orp)={vdd/2} v(orn)={vdd/2}
+* Newton's outcome at ss_1v08_m40 turns on small changes anywhere in the netlist, and the fallback
+* transient start is caught below. A 1 GOhm shunt on every node made Newton converge on every
+* sizing tried. Against 1 TOhm it moves the 10 kHz loop gain by 0.07 dB and the phase margins by
+* under 0.1 degree at tt_1v20_27.
+.option rshunt=1e9
 
 .control
-save v(amp) v(amn) v(arp) v(arn) v(omp) v(omn) v(orp) v(orn) i(vimp) i(vimn) i(virp) i(virn) v(qmp) v(qmn) v(qrp) v(qrn) i(vdd)
+save v(amp) v(amn) v(arp) v(arn) v(omp) v(omn) v(orp) v(orn) i(vimp) i(vimn) i(virp) i(virn) v(qmp) v(qmn) v(qrp) v(qrn) i(vdd) v(cmm) v(cmr) v(cmm2) v(cmr2) v(vcmfbm) v(vcmfbr) v(vcmfbm2) v(vcmfbr2)
 op
+
+* OPERATING POINT CHECK
+* When Newton fails, ngspice falls back to a transient start, which leaves the 1 GH stand-ins far from
+* their DC value and the cores at a false operating point. The run then stops rather than print figures.
+let standin_error = abs(v(cmm)-v(vcmfbm))+abs(v(cmr)-v(vcmfbr))+abs(v(cmm2)-v(vcmfbm2))+abs(v(cmr2)-v(vcmfbr2))
+if standin_error > 1e-3
+  echo error: false operating point, the CMFB stand-ins are off their DC value
+  quit 1
+end
+
 let idd_ma = -i(vdd)*1000
 print idd_ma
 

@@ -1,5 +1,6 @@
-isegain_sc_integrator whole stage, 240 cycles of 25n
+isegain_sc_integrator whole stage, 244 cycles of 25n
 .param period=25n
-.param cycles=240
+.param cycles=244
+.param calibrate=1 forced_code=16
 .include stage_body.spi
 .end

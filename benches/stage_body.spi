@@ -19,11 +19,16 @@
 
 * SCHEDULE (in clock periods; sample n is taken at the rising CLK edge n, the end of a phi1)
 .param edge=50p
+* After each clear the input stays at zero for clear_wait transfers, so the transfer that rebuilds the
+* virtual grounds' offset charge is not part of a level pair.
+* The deck sets calibrate and forced_code. With calibrate=0, CAL_EN is low and TRIM_OVR holds forced_code
+* from reset, so one staircase after the settle wait reads the error at that code.
 .param release=8
-.param first_clear={release+178}
-.param override={first_clear+23}
-.param second_clear={first_clear+26}
-.param third_clear={second_clear+26}
+.param clear_wait=4
+.param first_clear={release+(calibrate ? 178 : 90)}
+.param override={calibrate ? first_clear+clear_wait+23 : 0}
+.param second_clear={first_clear+clear_wait+26}
+.param third_clear={second_clear+clear_wait+26}
 .param vstep=0.4
 
 * SUPPLY AND REFERENCE
@@ -42,16 +47,16 @@ rclk clk_src clk 50
 * CONTROL INPUTS
 vrst rst_src 0 pwl(0 0 {release*period+period/4} 0 {release*period+period/4+100p} {vdd})
 rrst rst_src rst_n 1k
-vcalen calen_src 0 {vdd}
+vcalen calen_src 0 {calibrate*vdd}
 rcalen calen_src cal_en 1k
 vovr ovr_src 0 pwl(0 0 {override*period+period/4} 0 {override*period+period/4+100p} {vdd}
 + {(third_clear-3)*period+period/4} {vdd} {(third_clear-3)*period+period/4+100p} 0)
 rovr ovr_src trim_ovr 1k
-vtrim4 trim_in4 0 {vdd}
-vtrim3 trim_in3 0 0
-vtrim2 trim_in2 0 0
-vtrim1 trim_in1 0 0
-vtrim0 trim_in0 0 0
+vtrim4 trim_in4 0 {vdd*(floor(forced_code/16)-2*floor(forced_code/32))}
+vtrim3 trim_in3 0 {vdd*(floor(forced_code/8)-2*floor(forced_code/16))}
+vtrim2 trim_in2 0 {vdd*(floor(forced_code/4)-2*floor(forced_code/8))}
+vtrim1 trim_in1 0 {vdd*(floor(forced_code/2)-2*floor(forced_code/4))}
+vtrim0 trim_in0 0 {vdd*(forced_code-2*floor(forced_code/2))}
 vclr clr_src 0 pwl(0 0
 + {(first_clear-1)*period+period/4} 0 {(first_clear-1)*period+period/4+100p} {vdd}
 + {first_clear*period+period/4} {vdd} {first_clear*period+period/4+100p} 0
@@ -62,9 +67,9 @@ vclr clr_src 0 pwl(0 0
 rclr clr_src clr 1k
 
 * INPUT STAIRCASE
-* Five steps down, ten up and five down from each clear. The input changes 3/8 of a period after each rising
+* Five steps down, ten up and five down after each wait. The input changes 3/8 of a period after each rising
 * CLK edge, in the stage's own phi2, which follows CLK by the phase delay.
-.param s1={first_clear-1} s2={second_clear-1} s3={third_clear-1}
+.param s1={first_clear-1+clear_wait} s2={second_clear-1+clear_wait} s3={third_clear-1+clear_wait}
 .param tq={3*period/8}
 vstair stair 0 pwl(0 0
 + {s1*period+tq} 0 {s1*period+tq+100p} {-vstep} {(s1+5)*period+tq} {-vstep} {(s1+5)*period+tq+100p} {vstep}

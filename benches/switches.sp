@@ -68,28 +68,37 @@ let r_load_transfer = 1/(@n.xload_transfer.xm_transfer_p_n.nsg13_lv_nmos[gds] + 
 
 * PATHS
 let vcmi_v = v(vcmi)
-let r_c1_path_ohm = r_input + r_sample
-let r_c1_transfer_ohm = r_common + r_transfer
+let r_c1_path_mid_ohm = r_input + r_sample
+let r_c1_transfer_mid_ohm = r_common + r_transfer
 let r_c1_step_ohm = max(max(r_scp, r_scp_low), max(r_scn, r_scn_high)) + r_sample
 let r_tie_sample_ohm = r_tie_main + r_tie_own
 let r_tie_transfer_ohm = r_tie_ref + r_tie_vg
 let r_load_path_ohm = max(r_load_input + r_load_sample, r_load_common + r_load_transfer)
 let r_reset_vg_ohm = r_reset_vg
 let r_reset_out_ohm = r_reset_out
-let tau_c1_ns = max(r_c1_path_ohm, r_c1_transfer_ohm) * 0.2e-12 * 1e9
 * The clear loop discharges the two C2 in series through both switches.
 let tau_clear_ns = (r_clear_vg + r_clear_out) * 0.5e-12 * 1e9
 print r_input r_sample r_common r_transfer r_tie_main r_tie_own
-print vcmi_v r_c1_path_ohm r_c1_transfer_ohm r_c1_step_ohm r_tie_sample_ohm r_tie_transfer_ohm
-print r_load_path_ohm r_reset_vg_ohm r_reset_out_ohm tau_c1_ns tau_clear_ns
+print vcmi_v r_c1_path_mid_ohm r_c1_transfer_mid_ohm r_c1_step_ohm r_tie_sample_ohm r_tie_transfer_ohm
+print r_load_path_ohm r_reset_vg_ohm r_reset_out_ohm tau_clear_ns
 
 * INPUT SWING
 * The input switch is swept over +-0.2 V around mid-rail; its plate follows with no current, so gds is the
-* on-conductance at every point.
+* on-conductance at every point. Each C1 path is taken at its worst point of the sweep. The transfer path
+* ends on VCM and the virtual ground, which do not move with the input, so its worst is its mid-rail value.
 save @n.xsample.xm_input_p_n.nsg13_lv_nmos[gds] @n.xsample.xm_input_p_p.nsg13_lv_pmos[gds]
+save @n.xsample.xm_sample_p_n.nsg13_lv_nmos[gds] @n.xsample.xm_sample_p_p.nsg13_lv_pmos[gds]
+save @n.xtransfer.xm_common_p_n.nsg13_lv_nmos[gds] @n.xtransfer.xm_common_p_p.nsg13_lv_pmos[gds]
+save @n.xtransfer.xm_transfer_p_n.nsg13_lv_nmos[gds] @n.xtransfer.xm_transfer_p_p.nsg13_lv_pmos[gds]
 dc vswing -0.2 0.2 0.01
 let r_swing = 1/(@n.xsample.xm_input_p_n.nsg13_lv_nmos[gds] + @n.xsample.xm_input_p_p.nsg13_lv_pmos[gds])
+let r_sample_swing = 1/(@n.xsample.xm_sample_p_n.nsg13_lv_nmos[gds] + @n.xsample.xm_sample_p_p.nsg13_lv_pmos[gds])
+let r_common_swing = 1/(@n.xtransfer.xm_common_p_n.nsg13_lv_nmos[gds] + @n.xtransfer.xm_common_p_p.nsg13_lv_pmos[gds])
+let r_transfer_swing = 1/(@n.xtransfer.xm_transfer_p_n.nsg13_lv_nmos[gds] + @n.xtransfer.xm_transfer_p_p.nsg13_lv_pmos[gds])
 let r_input_max_ohm = vecmax(r_swing)
-print r_input_max_ohm
+let r_c1_path_ohm = vecmax(r_swing + r_sample_swing)
+let r_c1_transfer_ohm = vecmax(r_common_swing + r_transfer_swing)
+let tau_c1_ns = max(r_c1_path_ohm, r_c1_transfer_ohm) * 0.2e-12 * 1e9
+print r_input_max_ohm r_c1_path_ohm r_c1_transfer_ohm tau_c1_ns
 .endc
 .end

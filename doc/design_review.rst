@@ -145,32 +145,46 @@ The netlists and benches were read. A second reading of the revised plan added f
        ss_1v08_85, against 16 as the starting code.
      - serious
      - make code-sweep with a plot in doc/
-     - not built yet, listed in signoff/pending
+     - make code-sweep CORNER=X runs the stage at forced codes side by side (CAL_EN low, TRIM_OVR from
+       reset, one staircase after the settle wait) and records the signed error against the code in
+       doc/code_sweep/; make code-sweep-plot draws doc/code_sweep.png. At code 17 (tt_1v20_27) the forced
+       run reads every level pair within 0.001 % of the calibrated run at that code. The corner sweeps are
+       not run yet, listed in signoff/pending
    * - 14
      - Mismatch samples read 4.3 and 4.9 % on the pair from level -1 to 0 only: the differential clear
        empties the virtual grounds' offset charge, which the first transfer rebuilds.
      - serious
      - zero-input transfers after each clear before the staircase; the clear's offset step printed apart
-     - not built yet, listed in signoff/pending
+     - four zero-input transfers after each clear in the stage bench; the measurement rejects a staircase
+       that starts in the first transfer after a clear and prints clear_offset_step_mv
+       (tests/test_stage.py, synthetic offset step after a clear)
    * - 15
      - Gain droops at the ends of the output range: at code 16 the pair errors spread over 0.29 % at
        ss_1v08_85 and about 0.09 % at tt_1v20_27, and calibration moves every pair alike.
      - serious
      - output stacks with headroom for +-0.2 V per side at 1.08 V, spread within a third of the limit
-     - not built yet, listed in signoff/pending
+     - sources, cascodes and sinks near weak inversion and a 0.8 MOhm load across the outputs; ota_sat
+       sweeps the swing (row swing_saturation at every corner, gain droop printed); the stage prints the
+       spread of the level-pair errors (row gain_error_spread, 0.05 %), which is open: 0.065 % at
+       tt_1v20_27 and 0.154 % at ss_1v08_85 (stage bench, signoff sim)
    * - 16
      - bias_settle, cmfb_settle and settle_margin were read in a window that ends when calibration starts,
        so a run with 1 s time constants passed them.
      - serious
      - judge each node against its settled value after calibration
-     - not built yet, listed in signoff/pending
+     - each node is judged against its median in the zero-input wait after the first clear that follows
+       calibration; a synthetic run with 1 s time constants misses both rows and the margin
+       (tests/test_stage.py)
    * - 17
      - CI took 65.7 minutes and 423 CPU-minutes, a stage run 45 to 48 CPU-minutes, so a 2-core machine
        would not finish within 120 minutes.
      - serious
      - CI's bench runs within 4.4 times one stage run, a stage run within 0.45 of it
      - the stage runs with trapezoidal integration and KLU (about 0.7 of the CPU time, held to the
-       measurement floor by tests/test_floor.py); the budget is not met yet, listed in signoff/pending
+       measurement floor by tests/test_floor.py); the clock_phases bench takes a 10 ps step (half its
+       time); the read-out threshold has its own short bench. A looser truncation-error tolerance halved
+       the stage run but moved the level-pair errors by up to 0.1 % (doc/notes.md), so it is not used.
+       The budget is not met yet, listed in signoff/pending
    * - 18
      - Block benches with stand-ins: preamp_range had ideal bias and phases that placed the kick after
        HOLD, loop loaded the virtual ground with a pair unlike the preamplifier's.
@@ -184,8 +198,8 @@ The netlists and benches were read. A second reading of the revised plan added f
        step.
      - serious
      - stage 2's auto-zero released just before the hold opens, stage 3's after stage 2 settles
-     - preamp_range: equal inputs in both cycles, threshold within 15 uV on three fixed-seed mismatch
-       samples (rows preamp_threshold_low and preamp_threshold_high)
+     - preamp_threshold bench on the stage's phases: equal inputs in both cycles, threshold within 15 uV
+       on three fixed-seed mismatch samples (rows preamp_threshold_low and preamp_threshold_high)
    * - 20
      - A budget in absolute CPU-minutes does not say on which machine; counted with twelve stage runs it
        did not add up.
@@ -198,9 +212,13 @@ The netlists and benches were read. A second reading of the revised plan added f
      - serious
      - OTA gains within 1 % of each other over +-0.2 V per side plus that displacement; equal output
        common modes
-     - not built yet, listed in signoff/pending
+     - ota_sat drives both OTAs over the swing with the replica 42 mV further out: rows ota_gain_match
+       (1 %) and ota_cm_match_low and ota_cm_match_high (5 mV) at every corner; the end pairs are inside
+       calibration's span since calibration steps to +-0.4 V
    * - 22
      - One zero-input transfer after a clear leaves the tie residual relaxing through the staircase.
      - moderate
      - wait three time constants, or less where the model shows under 0.01 % of effect
-     - not built yet, listed in signoff/pending
+     - four transfers of wait in the stage bench, which at tt_1v20_27 on the nominal netlist leave every
+       level pair within 0.002 % of the run without a wait; the model run that sizes the wait is not
+       built yet, listed in signoff/pending

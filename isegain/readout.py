@@ -110,43 +110,58 @@ def margins(time, columns, threshold, prefix=""):
     return {name: min(values) for name, values in found.items()}
 
 
-# RANGE BENCH
-# The range bench's decisions in order: four at +-40 mV of offset and one after the change to +5 mV,
-# then a sweep at +5 mV.
+# RANGE AND THRESHOLD BENCHES
+# The range bench's decisions: +-60 uV at +-40 mV of offset and -30 uV after the change to +5 mV. The
+# threshold bench sweeps equal inputs in both cycles at +5 mV.
 RANGE_EXPECTED = (1, 0, 1, 0, 0)
-SWEEP_UV = (-20, -10, 0, 10, 20)
+SWEEP_UV = (-30, -20, -10, 0, 10, 20)
+
+
+def read_strobes(folder, vdd, count):
+    columns = measure.read_columns(folder / "readout.txt")
+    time = measure.column(columns, "time")
+    held = measure.column(columns, "v(prep)") - measure.column(columns, "v(pren)")
+    found = strobes(time, measure.column(columns, "v(clk)"), measure.column(columns, "v(stb)"), held,
+                    measure.column(columns, "v(decision)"), vdd / 2)
+    if len(found) != count:
+        raise measure.MeasurementError(f"the run has {len(found)} strobes, not {count}")
+    return time, columns, found
 
 
 def range_figures(folder, vdd):
-    columns = measure.read_columns(folder / "preamp_range.txt")
-    time = measure.column(columns, "time")
-    half = vdd / 2
-    held = measure.column(columns, "v(prep)") - measure.column(columns, "v(pren)")
-    found = strobes(time, measure.column(columns, "v(clk)"), measure.column(columns, "v(stb)"), held,
-                    measure.column(columns, "v(decision)"), half)
-    count = len(RANGE_EXPECTED) + len(SWEEP_UV)
-    if len(found) != count:
-        raise measure.MeasurementError(f"the run has {len(found)} strobes, not {count}")
+    time, columns, found = read_strobes(folder, vdd, len(RANGE_EXPECTED))
     decided = [item.decision for item in found]
     values = {
         "range_errors": sum(int(got != want) for got, want in zip(decided, RANGE_EXPECTED)),
-        "threshold_uv": threshold(SWEEP_UV, decided[len(RANGE_EXPECTED):]),
         "disagreements": disagreements(found),
     }
     gains = [abs(found[index].held - found[index + 1].held) / 120e-6 for index in (0, 2)]
     values["gain"] = min(gains)
-    timing = margins(time, columns, half)
-    for name, value in timing.items():
+    for name, value in margins(time, columns, vdd / 2).items():
         values[f"{name}_margin_ns"] = value * 1e9
     return values, found
+
+
+def threshold_figures(folder, vdd):
+    _, _, found = read_strobes(folder, vdd, len(SWEEP_UV))
+    values = {
+        "threshold_uv": threshold(SWEEP_UV, [item.decision for item in found]),
+        "disagreements": disagreements(found),
+    }
+    return values, found
+
+
+BENCHES = {"range": range_figures, "threshold": threshold_figures}
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+            raise measure.MeasurementError(f"name the bench: one of {', '.join(BENCHES)}")
         if not os.environ.get("SIGNOFF_VDD"):
             raise measure.MeasurementError("SIGNOFF_VDD is not set")
-        values, found = range_figures(folder, float(os.environ["SIGNOFF_VDD"]))
+        values, found = BENCHES[sys.argv[1]](folder, float(os.environ["SIGNOFF_VDD"]))
     except measure.MeasurementError as error:
         print(f"read-out measurement failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,7 @@
 .subckt sc_cmfb VDD VSS OUTP OUTN VCMFB VCM VBCM P1 P1B P2 P2B RST RSTB
 
 * CONTINUOUS CAPACITORS
-xc1 VCMFB OUTP cap_cmim w=8.11u l=8.11u $ 100 fF, 2.6 times the 39 fF sink gate it drives
+xc1 VCMFB OUTP cap_cmim w=8.11u l=8.11u $ 100 fF against the 0.42 pF sink gate, a common-mode crossover near 50 MHz at ss 85 C, more would load the outputs
 xc2 VCMFB OUTN cap_cmim w=8.11u l=8.11u $ 100 fF, matched to xc1
 
 * SWITCHED CAPACITORS

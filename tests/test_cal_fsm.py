@@ -14,4 +14,5 @@ def test_clear_held_high_through_calibration(tmp_path):
     cycles = re.search(r"^done_cycles = (\d+)$", result.stdout, re.M)
     assert failures and cycles, result.stdout
     assert int(failures.group(1)) == 0, result.stdout
-    assert int(cycles.group(1)) <= 200
+    # The exact count, so that any change of the schedule is seen; the cal_cycles row allows 200
+    assert int(cycles.group(1)) == 173

@@ -127,3 +127,25 @@ def test_margins_with_a_missing_line_fail():
     del columns["v(az3)"]
     with pytest.raises(measure.MeasurementError):
         readout.margins(time, columns, VDD / 2)
+
+
+# BENCH FIGURES
+def write_readout(folder, held_values, decisions):
+    time, clock, strobe, held, decision = strobe_case(held_values, decisions)
+    data = np.column_stack([time, clock, strobe, decision, held, np.zeros_like(time)])
+    np.savetxt(folder / "readout.txt", data, header="time v(clk) v(stb) v(decision) v(prep) v(pren)", comments="")
+
+
+def test_threshold_bench_reads_the_turn(tmp_path):
+    write_readout(tmp_path, [-3e-3, -2e-3, -1e-3, 1e-3, 2e-3, 3e-3], [0, 0, 0, 1, 1, 1])
+    values, found = readout.threshold_figures(tmp_path, VDD)
+    # The sweep runs -30 to +20 uV, so the decisions turn between -10 and 0
+    assert values["threshold_uv"] == pytest.approx(-5)
+    assert values["disagreements"] == 0
+    assert len(found) == 6
+
+
+def test_threshold_bench_with_a_missing_strobe_fails(tmp_path):
+    write_readout(tmp_path, [-3e-3, -2e-3, -1e-3, 1e-3, 2e-3], [0, 0, 0, 1, 1])
+    with pytest.raises(measure.MeasurementError, match="strobes"):
+        readout.threshold_figures(tmp_path, VDD)

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from isegain import saturation
@@ -10,6 +12,7 @@ xreplica VDD VSS VGRN VGRP OUTRP OUTRN VBN half
 .subckt half VDD VSS INP INN OUTP OUTN VBN
 xm1 fold INP tail VSS sg13_lv_nmos w=1u l=0.13u
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm1b foldb INN tail VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm2 OUTP VBN VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xc1 OUTP VSS cparasitic c=1f
 .ends half
@@ -17,72 +20,186 @@ xc1 OUTP VSS cparasitic c=1f
 .ends bias
 """
 
+# Bars of the proposed rows
+SWING_MARGIN_MIN_MV = 0
+A1_SWING_MIN_DB = 36
+GAIN_DROOP_MAX_PCT = 15
+GAIN_MATCH_MAX_PCT = 1
 
-def found_devices():
-    subcircuits = saturation.read_subcircuits(NETLIST)
+CASES = [("cm", offset, 0) for offset in saturation.OFFSETS_MV] + [("swing", main, replica) for main, replica in saturation.SWINGS_MV]
+
+
+def found_devices(netlist=NETLIST):
+    subcircuits = saturation.read_subcircuits(netlist)
     return saturation.devices(subcircuits, "ota_core", "xcore", saturation.CORE_NODES.split())
 
 
+def log(cases=CASES, vdsat=None, vds=None, gain_main=None, gain_replica=None, cm_replica=0.6, skip=None, found=None):
+    """An ngspice log with one block per case: every device at Vds = 0.3 V and Vdsat = 0.1 V unless
+    the per-case dictionaries give other values, gains of 40 dB, both output common modes at 0.6 V."""
+    found = found or found_devices()
+    text = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    for case in cases:
+        kind, main, replica = case
+        text.append(f"case {kind} {main} {replica}")
+        text.append("i(vdd) = -1.200000e-03")
+        if kind == "cm":
+            main = replica = 0
+        text.append(f"v(omp) = {0.6 + main / 2000:.6e}")
+        text.append(f"v(omn) = {0.6 - main / 2000:.6e}")
+        text.append(f"v(orp) = {cm_replica + replica / 2000:.6e}")
+        text.append(f"v(orn) = {cm_replica - replica / 2000:.6e}")
+        for index, (path, model, _) in enumerate(found):
+            values = {
+                "vds": (vds or {}).get(case, [0.3] * len(found))[index],
+                "vdss": (vdsat or {}).get(case, [0.1] * len(found))[index],
+                "gm": 1.6e-3,
+                "ids": 1e-4,
+            }
+            for quantity, value in values.items():
+                if (path, quantity) != skip:
+                    text.append(f"@n.{path}.n{model}[{quantity}] = {value:.6e}")
+        for name, table in (("gain_main", gain_main), ("gain_replica", gain_replica)):
+            if (case, name) != skip:
+                text.append(f"{name} = {(table or {}).get(case, 40.0):.6e}")
+    return "\n".join(text) + "\n"
+
+
+def measure(text, found=None):
+    result = saturation.margins(text, found or found_devices())
+    return result, saturation.swing_figures(result)
+
+
+# HIERARCHY
 def test_devices_are_found_through_the_hierarchy():
     found = found_devices()
-    assert [path for path, _, _ in found] == ["xcore.xmain.xm1", "xcore.xmain.xm2", "xcore.xreplica.xm1", "xcore.xreplica.xm2"]
+    assert [path for path, _, _ in found] == [
+        "xcore.xmain.xm1", "xcore.xmain.xm1b", "xcore.xmain.xm2",
+        "xcore.xreplica.xm1", "xcore.xreplica.xm1b", "xcore.xreplica.xm2",
+    ]
     path, model, nets = found[0]
     assert model == "sg13_lv_nmos"
     # Gate of the main pair sits on the core's VGMN port; inner nets keep their instance path.
     assert nets == ["xcore.xmain.fold", "vgmn", "xcore.xmain.tail", "0"]
-    assert found[1][2][2] == "vdd"
+    assert found[2][2][2] == "vdd"
 
 
-def log(cases, margins, gain=40.0, skip=None):
-    """An ngspice log with one block per case, each device at Vds = 0.3 V and the given Vdsat."""
-    text = []
-    for kind, millivolts in cases:
-        text.append(f"case {kind} {millivolts}")
-        text.append("i(vdd) = -1.200000e-03")
-        for (path, model, _), vdsat in zip(found_devices(), margins[(kind, millivolts)]):
-            key = f"@n.{path}.n{model}"
-            for quantity, value in (("vds", 0.3), ("vdss", vdsat), ("gm", 1.6e-3), ("ids", 1e-4)):
-                if (path, quantity) == skip:
-                    continue
-                text.append(f"{key}[{quantity}] = {value:.6e}")
-        text.append(f"gain = {gain:.6e}")
-    return "\n".join(text) + "\n"
+def test_deck_sweeps_every_case():
+    deck = saturation.deck("header.spice", "cells.spice", ["@n.xcore.xmain.xm1.nsg13_lv_nmos[vds]"])
+    for kind, main, replica in CASES:
+        assert f"echo case {kind} {main} {replica}" in deck
+    assert f"echo case swing 400 {400 + saturation.DISPLACEMENT_MV}" in deck
 
 
-CASES = [("cm", "0"), ("cm", "20"), ("cm", "-20"), ("swing", "400"), ("swing", "-400")]
+# WORST PICKS
+@pytest.mark.parametrize("kind", ["cm", "swing"])
+def test_worst_margin_is_the_least_in_both_orders(kind):
+    case = ("cm", 20, 0) if kind == "cm" else ("swing", 400, 484)
+    for order in ([0.10, 0.25, 0.12, 0.31, 0.1, 0.1], [0.31, 0.12, 0.25, 0.10, 0.1, 0.1]):
+        result, _ = measure(log(vdsat={case: order}))
+        least, path, main, replica = result["worst"][kind]
+        assert least == pytest.approx(0.3 - 0.31, abs=1e-9)
+        assert (main, replica) == case[1:]
+        assert path == found_devices()[order.index(0.31)][0]
 
 
-def even(vdsat):
-    return {case: [vdsat] * 4 for case in CASES}
+def test_swing_margin_fails_its_bar_at_the_displaced_replica():
+    result, _ = measure(log(vds={("swing", -400, -484): [0.3, 0.3, 0.3, 0.3, 0.3, 0.08]}))
+    least, path, _, replica = result["worst"]["swing"]
+    assert least * 1000 < SWING_MARGIN_MIN_MV
+    assert (path, replica) == ("xcore.xreplica.xm2", -484)
 
 
-def test_worst_margin_is_the_least_in_both_orders():
-    for order in ([0.10, 0.25, 0.12, 0.31], [0.31, 0.12, 0.25, 0.10]):
-        margins = even(0.1) | {("cm", "20"): order}
-        worst, gains, gm_main, supply = saturation.margins(log(CASES, margins), found_devices())
-        assert worst["cm"][0] == pytest.approx(0.3 - 0.31, abs=1e-9)
-        assert worst["cm"][2] == "20"
-        assert worst["swing"][0] == pytest.approx(0.2, abs=1e-9)
+# DEVICE POLARITY
+def test_pmos_margin_uses_the_printed_polarity():
+    # PSP prints a forward PMOS with positive Vds and Vdsat, as the NMOS.
+    assert saturation.margin(0.3, 0.1) == pytest.approx(0.2)
+    assert saturation.margin(0.3, -0.1) == pytest.approx(0.2)
 
 
+def test_pmos_run_backwards_fails():
+    assert saturation.margin(-0.3, 0.1) == pytest.approx(-0.4)
+    result, _ = measure(log(vds={("cm", 0, 0): [0.3, 0.3, -0.3, 0.3, 0.3, 0.3]}))
+    least, path, _, _ = result["worst"]["cm"]
+    assert least == pytest.approx(-0.4)
+    assert path == "xcore.xmain.xm2"
+
+
+# GAINS AND COMMON MODES
 def test_gain_supply_and_gm():
-    worst, gains, gm_main, supply = saturation.margins(log(CASES, even(0.1), gain=41.5), found_devices())
-    assert gains["cm"] == pytest.approx(41.5)
-    assert gm_main == [pytest.approx(1.6e-3)]
-    assert supply == {"xmain": pytest.approx(1e-4), "xreplica": pytest.approx(1e-4)}
+    result, (least_gain, droop, mismatch) = measure(log())
+    assert result["gain_main"][("cm", 0, 0)] == pytest.approx(40.0)
+    assert result["gm_main"] == pytest.approx(1.6e-3)
+    assert result["supply"] == {"xmain": pytest.approx(1e-4), "xreplica": pytest.approx(1e-4)}
+    assert (least_gain, droop, mismatch) == (pytest.approx(40.0), pytest.approx(0.0), pytest.approx(0.0))
+
+
+def test_swing_gain_is_the_least_and_fails_its_bar():
+    low = {("swing", -400, -400): 35.0, ("swing", 400, 400): 45.0}
+    _, (least_gain, _, _) = measure(log(gain_main=low))
+    assert least_gain == pytest.approx(35.0)
+    assert least_gain < A1_SWING_MIN_DB
+
+
+def test_gain_droop_is_the_largest_fall_and_fails_its_bar():
+    # 20 % down at -400 mV, 5 % down at +400 mV, 10 % up at +300 mV
+    falls = {("swing", -400, -400): 40 + 20 * math.log10(0.8), ("swing", 400, 400): 40 + 20 * math.log10(0.95),
+             ("swing", 300, 300): 40 + 20 * math.log10(1.1)}
+    _, (_, droop, _) = measure(log(gain_main=falls))
+    assert droop == pytest.approx(20.0, abs=1e-3)
+    assert droop > GAIN_DROOP_MAX_PCT
+
+
+def test_gain_match_is_the_largest_and_fails_its_bar():
+    replica = {("swing", 200, 200): 40 - 20 * math.log10(1.02), ("swing", -200, -200): 40 + 20 * math.log10(1.005)}
+    _, (_, _, mismatch) = measure(log(gain_replica=replica))
+    assert mismatch == pytest.approx(2.0, abs=1e-3)
+    assert mismatch > GAIN_MATCH_MAX_PCT
+
+
+def test_gain_match_compares_equal_levels_only():
+    # The replica's gain at its displaced level has no main gain at that level to compare with.
+    _, (_, _, mismatch) = measure(log(gain_replica={("swing", 400, 484): 30.0}))
+    assert mismatch == pytest.approx(0.0)
+
+
+# FAILURES
+def test_missing_pair_one_device_fails():
+    netlist = NETLIST.replace("xm1b foldb INN tail", "xm1b foldb VBN tail")
+    found = found_devices(netlist)
+    with pytest.raises(ValueError, match="pair-1"):
+        saturation.margins(log(found=found), found)
 
 
 def test_missing_device_value_fails():
     with pytest.raises(ValueError):
-        saturation.margins(log(CASES, even(0.1), skip=("xcore.xreplica.xm2", "vdss")), found_devices())
+        saturation.margins(log(skip=("xcore.xreplica.xm2", "vdss")), found_devices())
+
+
+def test_missing_gain_fails():
+    with pytest.raises(ValueError):
+        saturation.margins(log(skip=(("swing", 400, 484), "gain_replica")), found_devices())
 
 
 def test_missing_case_fails():
     with pytest.raises(ValueError):
-        saturation.margins(log(CASES[:-1], even(0.1)), found_devices())
+        saturation.margins(log(cases=CASES[:-1]), found_devices())
 
 
-def test_garbled_value_fails():
-    text = log(CASES, even(0.1)).replace("@n.xcore.xmain.xm1.nsg13_lv_nmos[vds] = 3.000000e-01", "@n.xcore.xmain.xm1.nsg13_lv_nmos[vds] = garbled", 1)
+def test_cases_out_of_order_fail():
     with pytest.raises(ValueError):
+        saturation.margins(log(cases=CASES[:3] + CASES[4:] + CASES[3:4]), found_devices())
+
+
+@pytest.mark.parametrize("bad", ["garbled", "nan", "inf"])
+def test_unreadable_value_fails(bad):
+    text = log().replace("@n.xcore.xmain.xm1.nsg13_lv_nmos[vds] = 3.000000e-01", f"@n.xcore.xmain.xm1.nsg13_lv_nmos[vds] = {bad}", 1)
+    with pytest.raises(ValueError):
+        saturation.margins(text, found_devices())
+
+
+def test_output_off_its_level_fails():
+    text = log().replace("case swing 300 300\ni(vdd) = -1.200000e-03\nv(omp) = 7.500000e-01", "case swing 300 300\ni(vdd) = -1.200000e-03\nv(omp) = 7.400000e-01", 1)
+    assert text != log()
+    with pytest.raises(ValueError, match="outputs at"):
         saturation.margins(text, found_devices())

@@ -22,6 +22,25 @@ def run_figures(tmp_path, **settings):
     return run, stage.figures(tmp_path)[0]
 
 
+def edit_column(folder, name, change):
+    """Rewrites one column of a written run, row by row, as change(time, value)."""
+    lines = (folder / "stage.txt").read_text().splitlines()
+    column = lines[0].split().index(name)
+    rows = [lines[0]]
+    for line in lines[1:]:
+        values = line.split()
+        values[column] = f"{change(float(values[0]), float(values[column])):.12e}"
+        rows.append(" ".join(values))
+    (folder / "stage.txt").write_text("\n".join(rows) + "\n")
+
+
+def fails_after_edit(tmp_path, name, change, match):
+    make_stage_run.write_run(tmp_path)
+    edit_column(tmp_path, name, change)
+    with pytest.raises(measure.MeasurementError, match=match):
+        stage.figures(tmp_path)
+
+
 # NOMINAL RUN
 def test_nominal_figures(tmp_path):
     run, values = run_figures(tmp_path)
@@ -30,8 +49,15 @@ def test_nominal_figures(tmp_path):
     assert values["precal_error_pct"] == pytest.approx(1.0, abs=1e-4)
     assert values["precal_error_signed_pct"] == pytest.approx(-1.0, abs=1e-4)
     assert values["cal_done_cycles"] == pytest.approx(run.cal_done - 0.25, abs=0.05)
-    assert values["cal_code"] == 21
+    assert values["gain_error_mean_pct"] == pytest.approx(0.05, abs=1e-4)
+    assert values["gain_error_spread_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert values["clear_offset_step_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert values["clear_offset_step_precal_mv"] == pytest.approx(1.0, abs=1e-6)
+    # 19 is not a palindrome, so a reversed bus reads 25
+    assert values["cal_code"] == 19
     assert values["cal_fail"] == 0
+    # Both virtual grounds drift 1 mV a period and VCMI ripples by 2 mV, so only the reading instant and
+    # VCMI taken at that same instant give the offsets back.
     assert values["vg_cm_main_mv"] == pytest.approx(6.0, abs=0.01)
     assert values["vg_cm_replica_mv"] == pytest.approx(-4.0, abs=0.01)
 
@@ -65,6 +91,126 @@ def test_worst_calibrated_staircase_in_either_order(tmp_path, errors):
                             staircases=[(errors[0], False), (-0.01, True), (errors[1], False)])
     assert values["gain_error_pct"] == pytest.approx(0.08, abs=1e-4)
     assert values["gain_error_signed_pct"] == pytest.approx(0.08, abs=1e-4)
+
+
+# SETTLING AGAINST THE SETTLED VALUES
+@pytest.mark.parametrize("wait", [2, 6])
+def test_settling_reads_the_wait_it_finds(tmp_path, wait):
+    _, values = run_figures(tmp_path, wait=wait, cycles=250, clears=[186, 214])
+    assert values["bias_settle_us"] == pytest.approx(0.080 * 4.605, rel=0.05)
+    assert values["cmfb_settle_us"] == pytest.approx(0.150 * 4.605, rel=0.1)
+
+
+def test_one_second_time_constants_fail(tmp_path):
+    # The nodes still creep in the quiet window, so they miss their 2 us rows and the margin
+    _, values = run_figures(tmp_path, bias_tau={"v(xdut.vbn)": 1.0, "v(xdut.vbp)": 1.0},
+                            cm_tau={"vocm": 1.0, "vorcm": 1.0})
+    assert values["bias_settle_us"] > 2.0
+    assert values["cmfb_settle_us"] > 2.0
+    assert values["settle_margin_us"] < 0
+
+
+def test_node_moving_in_the_wait_fails(tmp_path):
+    # VOCM steps by 3 % in the middle of the wait after the first clear, 1.5 % from the median
+    make_stage_run.write_run(tmp_path)
+    edit_column(tmp_path, "vocm", lambda time, value: value * 1.03 if time >= 187.5 * PERIOD else value)
+    with pytest.raises(measure.MeasurementError, match="not steady"):
+        stage.figures(tmp_path)
+
+
+@pytest.mark.parametrize("group, name", [("bias_tau", "v(xdut.vbn)"), ("bias_tau", "v(xdut.vbp)"),
+                                         ("cm_tau", "vocm"), ("cm_tau", "vorcm")])
+def test_node_outside_the_band_at_calibration_start_fails(tmp_path, group, name):
+    # 0.6 us leaves 3.5 % of the step at calibration start but is settled in the wait after the first
+    # clear, so it is read on into calibration and reaches the band after ln(100) time constants
+    taus = {"bias_tau": {"v(xdut.vbn)": 80e-9, "v(xdut.vbp)": 60e-9}, "cm_tau": {"vocm": 150e-9, "vorcm": 120e-9}}
+    taus[group][name] = 0.6e-6
+    _, values = run_figures(tmp_path, **taus)
+    figure = "bias_settle_us" if group == "bias_tau" else "cmfb_settle_us"
+    # VBP falls from VDD to 0.72 V, so its band is reached after ln(0.48/0.0072) time constants
+    constants = 4.200 if name == "v(xdut.vbp)" else 4.605
+    assert values[figure] == pytest.approx(0.6 * constants, abs=0.05)
+    assert values["settle_margin_us"] < 0
+
+
+def test_slow_node_is_judged_against_its_settled_value(tmp_path):
+    # 0.4 us is 0.67 % off at calibration start, so it settles late in the window; against its value at
+    # calibration start it would read about 0.2 us earlier
+    _, values = run_figures(tmp_path, bias_tau={"v(xdut.vbn)": 0.4e-6, "v(xdut.vbp)": 60e-9})
+    assert values["bias_settle_us"] == pytest.approx(0.4 * 4.605, abs=0.03)
+    assert values["settle_margin_us"] == pytest.approx((80.5 - 0.25) * PERIOD * 1e6 - 0.4 * 4.605, abs=0.03)
+
+
+def test_short_wait_fails(tmp_path):
+    make_stage_run.write_run(tmp_path, make_stage_run.Run(wait=1))
+    with pytest.raises(measure.MeasurementError, match="fewer than 2"):
+        stage.figures(tmp_path)
+
+
+# CLEAR AND ZERO-INPUT WAIT
+def test_clear_step_before_the_staircase_leaves_the_gain(tmp_path):
+    _, values = run_figures(tmp_path, clear_step=[0.007, -0.003])
+    assert values["gain_error_pct"] == pytest.approx(0.05, abs=1e-4)
+    assert values["precal_error_pct"] == pytest.approx(1.0, abs=1e-4)
+    assert values["clear_offset_step_mv"] == pytest.approx(8.0, abs=1e-6)
+    assert values["clear_offset_step_precal_mv"] == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_largest_clear_step_keeps_its_sign(tmp_path):
+    _, values = run_figures(tmp_path, cycles=300, clears=[186, 212, 238], clear_step=[0.002, 0.0, -0.009],
+                            staircases=[(0.0005, False), (-0.01, True), (0.0005, False)])
+    assert values["clear_offset_step_mv"] == pytest.approx(-8.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("clear_step", [0.0, 0.007])
+def test_old_schedule_fails(tmp_path, clear_step):
+    # Without a wait the rebuilt offset charge lands on the first level pair
+    make_stage_run.write_run(tmp_path, make_stage_run.Run(wait=0, clear_step=clear_step))
+    with pytest.raises(measure.MeasurementError, match="first transfer"):
+        stage.figures(tmp_path)
+
+
+def test_clear_inside_the_staircase_fails(tmp_path):
+    make_stage_run.write_run(tmp_path, make_stage_run.Run(cycles=260, clears=[186, 200, 230],
+                                                          staircases=[(0.0005, False), (0.0005, False),
+                                                                      (-0.01, True)]))
+    with pytest.raises(measure.MeasurementError, match="inside the staircase"):
+        stage.figures(tmp_path)
+
+
+# LEVEL PAIRS AND STAIRCASE PICKS
+BOWL = [0.0009, 0.0005, 0.0002, 0.0, -0.0001, -0.0001, 0.0, 0.0002, 0.0004, 0.0006]
+
+
+def test_spread_of_a_bowl(tmp_path):
+    _, values = run_figures(tmp_path, staircases=[(BOWL, False), (-0.01, True)])
+    assert values["gain_error_pct"] == pytest.approx(0.09, abs=1e-4)
+    assert values["gain_error_signed_pct"] == pytest.approx(0.09, abs=1e-4)
+    assert values["gain_error_mean_pct"] == pytest.approx(sum(BOWL) * 10, abs=1e-4)
+    assert values["gain_error_spread_pct"] == pytest.approx(0.10, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_mean_and_spread_of_the_worst_staircase(tmp_path, order):
+    calibrated = [(BOWL, False), (-0.0004, False)]
+    _, values = run_figures(tmp_path, cycles=300, clears=[186, 212, 238],
+                            staircases=[calibrated[order[0]], (-0.01, True), calibrated[order[1]]])
+    assert values["gain_error_pct"] == pytest.approx(0.09, abs=1e-4)
+    assert values["gain_error_mean_pct"] == pytest.approx(sum(BOWL) * 10, abs=1e-4)
+    assert values["gain_error_spread_pct"] == pytest.approx(0.10, abs=1e-4)
+
+
+@pytest.mark.parametrize("errors", [(-0.01, 0.003), (0.003, -0.01)])
+def test_worst_precal_staircase_in_either_order(tmp_path, errors):
+    _, values = run_figures(tmp_path, cycles=300, clears=[186, 212, 238],
+                            staircases=[(0.0005, False), (errors[0], True), (errors[1], True)])
+    assert values["precal_error_pct"] == pytest.approx(1.0, abs=1e-4)
+    assert values["precal_error_signed_pct"] == pytest.approx(-1.0, abs=1e-4)
+
+
+def test_override_changing_inside_a_staircase_fails(tmp_path):
+    fails_after_edit(tmp_path, "v(trim_ovr)", lambda time, value: 1.2 if 200 * PERIOD <= time < 215 * PERIOD else value,
+                     "override")
 
 
 # WRONG RUNS
@@ -147,3 +293,109 @@ def test_readout_in_the_dead_band_is_not_a_disagreement(tmp_path):
     decisions[3] = 0
     _, values = run_figures(tmp_path, held=held, decisions=decisions)
     assert values["readout_disagreements"] == 0
+
+
+# GUARDS OF THE STAGE MEASUREMENT
+def test_input_residue_in_the_wait_is_zero_input(tmp_path):
+    # 50 mV left on the input during the wait is an eighth of a step, not a step
+    make_stage_run.write_run(tmp_path)
+    edit_column(tmp_path, "vid", lambda time, value: 0.05 if 186.3 * PERIOD <= time < 189.3 * PERIOD else value)
+    assert stage.figures(tmp_path)[0]["gain_error_pct"] == pytest.approx(0.05, abs=1e-4)
+
+
+def test_clear_with_no_staircase_is_passed_over(tmp_path):
+    _, values = run_figures(tmp_path, cycles=250, clears=[186, 190, 216], staircases=[None, (0.0005, False), (-0.01, True)],
+                            clear_step=[0.009, 0.002, 0.0])
+    assert values["gain_error_pct"] == pytest.approx(0.05, abs=1e-4)
+    assert values["clear_offset_step_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("cycles, expected", [(255, 0.05), (262, 0.05), (263, 0.2)])
+def test_staircase_cut_by_the_end_of_the_run_is_passed_over(tmp_path, cycles, expected):
+    # the third staircase's last output is the rising edge of cycle 262, the last one of a 263-cycle run
+    _, values = run_figures(tmp_path, cycles=cycles, clears=[186, 212, 238],
+                            staircases=[(0.0005, False), (-0.01, True), (0.002, False)])
+    assert values["gain_error_pct"] == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("second", [191, 210])
+def test_clear_at_either_end_of_the_staircase_fails(tmp_path, second):
+    make_stage_run.write_run(tmp_path, make_stage_run.Run(cycles=270, clears=[186, second, 240],
+                                                          staircases=[(0.0005, False), None, (-0.01, True)]))
+    with pytest.raises(measure.MeasurementError, match="inside the staircase"):
+        stage.figures(tmp_path)
+
+
+def test_staircase_ending_early_fails(tmp_path):
+    fails_after_edit(tmp_path, "vid", lambda time, value: 0.0 if 207.3 * PERIOD <= time < 212 * PERIOD else value,
+                     "fewer than 20 steps")
+
+
+def test_largest_precal_clear_step(tmp_path):
+    _, values = run_figures(tmp_path, cycles=300, clears=[186, 212, 238], clear_step=[0.0, -0.006, 0.002],
+                            staircases=[(0.0005, False), (-0.01, True), (-0.01, True)])
+    assert values["clear_offset_step_precal_mv"] == pytest.approx(-5.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("cal_start, fails", [(8.5, True), (9.5, True), (10.5, False)])
+def test_calibration_too_soon_after_release(tmp_path, cal_start, fails):
+    # fast bias and common mode, so that only the count of samples before calibration decides
+    settings = dict(cal_start=cal_start, bias_tau={"v(xdut.vbn)": 20e-9, "v(xdut.vbp)": 20e-9},
+                    cm_tau={"vocm": 20e-9, "vorcm": 20e-9})
+    make_stage_run.write_run(tmp_path, make_stage_run.Run(**settings))
+    if fails:
+        with pytest.raises(measure.MeasurementError, match="fewer than 10"):
+            stage.figures(tmp_path)
+    else:
+        assert stage.figures(tmp_path)[0]["gain_error_pct"] == pytest.approx(0.05, abs=1e-4)
+
+
+def test_calibration_start_off_the_half_period(tmp_path):
+    # CAL_SEL rising at 0.2 of a period: half a period later comes the falling edge of the next cycle
+    _, values = run_figures(tmp_path, cal_start=80.2)
+    assert values["vg_cm_main_mv"] == pytest.approx(6.0, abs=0.01)
+    assert values["vg_cm_replica_mv"] == pytest.approx(-4.0, abs=0.01)
+
+
+def test_run_without_calibration_select_fails(tmp_path):
+    make_stage_run.write_run(tmp_path)
+    edit_column(tmp_path, "v(xdut.cal_sel)", lambda time, value: 0.0)
+    with pytest.raises(measure.MeasurementError, match="never selected"):
+        stage.figures(tmp_path)
+
+
+@pytest.mark.parametrize("log", ["synthetic stage run\n", "alpha_sim = 0.1\nalpha_sim = 0.2\n"])
+def test_capacitor_ratio_from_the_log(tmp_path, log):
+    make_stage_run.write_run(tmp_path)
+    (tmp_path / "run.log").write_text(log)
+    if "alpha_sim" in log:
+        assert stage.figures(tmp_path)[0]["gain_error_pct"] == pytest.approx(0.05, abs=1e-4)
+    else:
+        with pytest.raises(measure.MeasurementError):
+            stage.figures(tmp_path)
+
+
+def test_main_prints_strobes_and_figures(tmp_path, monkeypatch, capsys):
+    make_stage_run.write_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stage.main()
+    printed = capsys.readouterr().out
+    assert "strobe 0 at 2376.5 ns" in printed
+    assert "gain_error_pct = 0.05" in printed
+    (tmp_path / "run.log").write_text("")
+    with pytest.raises(SystemExit):
+        stage.main()
+
+
+# OUTPUT COMMON MODES
+@pytest.mark.parametrize("shift", [0.008, -0.008])
+def test_replica_common_mode_off_the_main(tmp_path, shift):
+    make_stage_run.write_run(tmp_path)
+    edit_column(tmp_path, "vorcm", lambda time, value: value + shift)
+    values = stage.figures(tmp_path)[0]
+    assert values["cm_difference_mv"] == pytest.approx(shift * 1000, abs=0.01)
+
+
+def test_equal_common_modes(tmp_path):
+    _, values = run_figures(tmp_path)
+    assert values["cm_difference_mv"] == pytest.approx(0, abs=0.01)

@@ -34,16 +34,22 @@ class Run:
     release: int = 8
     cal_start: float = 80.5            # cycles after release: first calibration step selected
     cal_done: float = 172.5            # cycles after release: calibration done
-    code: int = 21
+    code: int = 19
     fail: bool = False
-    # gain errors of the staircases, in order; True marks one taken with TRIM_OVR high
+    # gain errors of the staircases, in order, one for all level pairs or ten from the lowest pair up;
+    # True marks one taken with TRIM_OVR high, None a clear with no staircase
     staircases: list = field(default_factory=lambda: [(0.0005, False), (-0.010, True)])
     clears: list = field(default_factory=lambda: [186, 212])
-    offset: float = 0.001              # output offset step per transfer, V
+    wait: int = 4                      # zero-input transfers after each clear; 0 is the old schedule
+    offset: float = 0.001              # output offset step per transfer after a clear, V
+    clear_step: object = 0.0           # offset charge rebuilt by the first transfer after a clear, V, or a list a clear
+    clear_residue: float = -0.002      # output left by the clear, V
     inverting: bool = False
     bias_tau: dict = field(default_factory=lambda: {"v(xdut.vbn)": 80e-9, "v(xdut.vbp)": 60e-9})
     cm_tau: dict = field(default_factory=lambda: {"vocm": 150e-9, "vorcm": 120e-9})
     vg_cm_offset: tuple = (0.006, -0.004)
+    vcmi_ripple: float = 0.002         # V, so that VCMI read at another instant gives another reference
+    vg_cm_slope: float = 0.001         # V per period of both virtual grounds, zero at the reading instant
     # latch input before each strobe, V, and the decisions (None: the sign of that input)
     held: list = field(default_factory=lambda: [(-1) ** index * 1e-3 * (index + 1) for index in range(15)])
     decisions: list = None
@@ -82,19 +88,30 @@ def write_run(folder, run=None):
     vout = 0.0
     clear_cycles = set(run.clears)
     steps = {}
-    for clear, (error, override) in zip(run.clears, run.staircases):
+    for clear, staircase in zip(run.clears, run.staircases):
+        if staircase is None:
+            continue
+        error, override = staircase
+        pairs = list(error) if isinstance(error, (list, tuple)) else [error] * 10
+        level = 0
+        for index in range(run.wait):
+            steps[clear + index] = (0.0, 0.0)
         for index, sign in enumerate(PATTERN):
-            steps[clear + index] = (sign * VSTEP, error)
+            steps[clear + run.wait + index] = (sign * VSTEP, pairs[min(level, level + sign) + 5])
+            level += sign
         if override:
-            ovr_windows.append(((clear - 3) * PERIOD + PERIOD / 4, (clear + 22) * PERIOD + PERIOD / 4))
+            ovr_windows.append(((clear - 2) * PERIOD + PERIOD / 4, (clear + run.wait + 22) * PERIOD + PERIOD / 4))
     gain_sign = -1 if run.inverting else 1
     for sample in range(run.cycles + 1):
         if sample in clear_cycles:
-            vout = 0.0
+            vout = run.clear_residue
         levels[sample] = vout
         vin, error = steps.get(sample, (0.0, 0.0))
         inputs[sample] = vin
         vout += gain_sign * ALPHA * (1 - error) * vin + (run.offset if sample in steps else 0.0)
+        if sample in clear_cycles:
+            rebuilt = run.clear_step
+            vout += rebuilt[run.clears.index(sample)] if isinstance(rebuilt, (list, tuple)) else rebuilt
 
     def at(values, t):
         # value sampled at the rising edge n*T holds from 0.45 T of cycle n-1 until 0.08 T of cycle n
@@ -151,6 +168,10 @@ def write_run(folder, run=None):
             values["v(xdut.az2)"] = values["v(xdut.az3)"] = VDD
         return values
 
+    # Virtual-ground reading: the first falling CLK edge (at 0.501 of a period) half a period after the
+    # calibration starts
+    reading = (math.ceil(run.release + run.cal_start + 0.5 - 0.501) + 0.501) * PERIOD
+
     bits = [(run.code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     rows = []
     for t in _times(run.cycles):
@@ -164,15 +185,17 @@ def write_run(folder, run=None):
         selected = VDD if t >= (run.release + run.cal_start) * PERIOD else 0.0
         reset = VDD if t >= release_time else 0.0
         vcm = _settle(t, release_time, 50e-9, VDD / 2)
-        vcmi = _settle(t, release_time, 50e-9, 0.66)
+        vcmi = _settle(t, release_time, 50e-9, 0.66) + (run.vcmi_ripple * math.sin(t / (0.43 * PERIOD))
+                                                          if t >= release_time else 0.0)
+        drift = run.vg_cm_slope * (t - reading) / PERIOD
         row = {
             "v(clk)": clock,
             "vod": at(levels, t),
             "vid": stair(t),
             "vocm": _settle(t, release_time, run.cm_tau["vocm"], 0.6),
             "vorcm": _settle(t, release_time, run.cm_tau["vorcm"], 0.6),
-            "vgmcm": vcmi + run.vg_cm_offset[0],
-            "vgrcm": vcmi + run.vg_cm_offset[1],
+            "vgmcm": vcmi + run.vg_cm_offset[0] + drift,
+            "vgrcm": vcmi + run.vg_cm_offset[1] + drift,
             "v(xdut.vcmi)": vcmi,
             "v(xdut.clrp)": clear,
             "v(xdut.cal_sel)": selected,

@@ -28,7 +28,7 @@ SystemVerilog, run inside ngspice through d_cosim on Icarus in the whole-stage t
 
 | block | file | function |
 |---|---|---|
-| ota_main | spice/ota_main.sp | folded cascode with two equal NMOS input pairs |
+| ota_main | spice/ota_main.sp | folded cascode with two equal NMOS input pairs, output stack near weak inversion with a linear load across the outputs |
 | ota_replica | spice/ota_replica.sp | the same OTA with pair 2 at VCMI and its tail at code 16 |
 | ota_core | spice/ota_core.sp | both OTAs, the block to be drawn |
 | sc_network | spice/sc_network.sp | C1, C2, transmission-gate switches, calibration input mux, differential CLR, reset presets, tie |
@@ -61,35 +61,41 @@ SystemVerilog, run inside ngspice through d_cosim on Icarus in the whole-stage t
 
 ## Results
 
-All figures are from the schematic (no block is drawn or extracted yet). They come from the CI run
-(`.ci/run` on a clean clone of commit 6ab0bee, 2026-12-23, SIGNOFF OPEN), except the per-corner clock gaps,
-which come from `signoff sim signoff/isegain.toml clock_phases --corner CORNER` on the same circuit. Limits
-are the specification's, or the plan's block budgets where marked.
+All figures are from the schematic (no block is drawn or extracted yet). They come from the CI run of the
+commit that brought them (`.ci/run` on a clean clone, 2026-12-24, SIGNOFF OPEN), the same as
+`signoff run signoff/isegain.toml` printed on that netlist before it. Limits are the specification's, or the
+plan's block budgets where marked.
 
 | figure (schematic) | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_85 | limit | status |
 |---|---|---|---|---|---|---|
-| gain error after calibration (stage), % | 0.508 | 0.159 | 0.477 | 0.089 | 0.15 (0.08 at tt) | not met: calibration lands on a wrong code |
-| gain error at code 16 (stage, TRIM_OVR), % | 0.132 | 0.133 | 0.300 | 0.064 | printed alongside | |
-| calibration code / CAL_FAIL (stage) | 0 / 1 | 15 / 0 | 31 / 1 | 15 / 0 | | |
+| gain error after calibration (stage), % | 0.0755 | 0.254 | 0.226 | 0.091 | 0.15 (0.08 at tt) | met at tt and ff, not met at the slow corners |
+| calibration code / CAL_FAIL (stage) | 17 / 0 | 10 / 0 | 13 / 0 | 17 / 0 | | |
+| gain error at code 16 (stage, TRIM_OVR), % | 0.100 | 0.142 | 0.126 | 0.062 | printed alongside | |
+| spread of the level-pair errors (stage), % | 0.065 | 0.158 | 0.154 | 0.077 | 0.05 (plan) | not met |
 | cycles to CAL_DONE (stage) | 172.3 | 172.3 | 172.3 | 172.3 | 200 | met |
-| bias settling to 1 %, us (stage) | 1.04 | 1.32 | 1.27 | 0.74 | 2.0 | met |
-| CMFB settling to 1 %, us (stage) | 0.47 | 0.67 | 0.59 | 0.34 | 2.0 | met |
-| power while integrating, mW (stage) | 2.20 | 1.78 | 1.83 | 2.65 | 5.2 at tt | met |
-| gain error at 60 MHz (stage60), % | 0.525 | | | | 0.3 (stretch) | not met, code 0 |
-| gain error on three mismatch samples at tt (stage), % | 4.27, 0.82, 4.90 | | | | 0.15 | not met: code 31 on each, 3.3 to 4.3 % already at code 16 on two |
-| phase margin main / replica, deg (loop) | 87.5 / 87.5 | 99.5 / 99.5 | 93.0 / 92.9 | 83.1 / 83.2 | 55 | met |
-| common-mode phase margin main / replica, deg (loop) | 97.6 / 97.6 | 110.6 / 110.5 | 101.3 / 101.2 | 95.2 / 95.3 | 55 | met |
-| A1 / A3, dB (loop) | 41.0 / 41.1 | 42.0 / 42.1 | 39.2 / 39.3 | 40.5 / 40.5 | 36 to 46 (plan) | met |
-| least Vds - Vdsat at VCMI +-20 mV, mV (ota_sat) | 55.9 | 74.6 | 47.6 | 33.4 | 0 | met |
-| pair-1 gm, mS (ota_sat) | 1.86 | 2.05 | 1.63 | 1.73 | 1.5 at ss_1v08_85 (plan) | met |
-| preamplifier input noise, uV rms (preamp_noise, .noise estimate) | 71.4 | 57.1 | 80.0 | 86.5 | 60 | not met |
-| wrong decisions, +-40 mV at auto-zero (preamp_range) | 3 | 2 | 2 | 2 | 0 (plan) | not met |
-| C1 path in phi1 / phi2, Ohm (switches) | 589 / 599 | 1185 / 1204 | 856 / 876 | 317 / 323 | 1500 at ss (plan) | met |
+| bias settling to 1 %, us (stage) | 1.19 | 1.44 | 1.39 | 0.87 | 2.0 | met |
+| CMFB settling to 1 %, us (stage) | 0.59 | 1.09 | 1.07 | 0.57 | 2.0 | met |
+| power while integrating, mW (stage) | 3.12 | 2.57 | 2.58 | 3.69 | 5.2 at tt | met |
+| gain error at 60 MHz (stage60), % | 0.189 | | | | 0.3 (stretch) | met, code 12 |
+| gain error on three mismatch samples at tt (stage), % | 0.147, 0.036, 0.273 | | | | 0.15 | not met on sample 3 (code 29) |
+| phase margin main / replica, deg (loop) | 79.7 / 78.3 | 87.1 / 85.8 | 84.2 / 83.2 | 77.2 / 75.8 | 55 | met |
+| common-mode phase margin main / replica, deg (loop) | 105.6 / 105.3 | 108.1 / 107.7 | 106.7 / 106.0 | 107.0 / 106.5 | 55 | met |
+| A1 / A3, dB (loop) | 40.8 / 40.9 | 42.3 / 42.4 | 39.2 / 39.2 | 39.8 / 39.8 | 36 to 46 (plan) | met |
+| least Vds - Vdsat at VCMI +-20 mV, mV (ota_sat) | 29.1 | 50.5 | 18.1 | 4.5 | 0 | met |
+| least Vds - Vdsat over +-0.2 V of output per side, mV (ota_sat) | 23.6 | 39.0 | 0.4 | 0.9 | 0 (plan) | met |
+| fall of the main OTA's gain over that swing, % (ota_sat) | 6.5 | 8.0 | 12.9 | 6.0 | printed | |
+| pair-1 gm, mS (ota_sat) | 2.26 | 2.56 | 1.99 | 2.07 | 1.5 at ss_1v08_85 (plan) | met |
+| preamplifier input noise, uV rms (preamp_noise, .noise estimate) | 93.4 | 76.0 | 119.2 | 117.3 | 60 | not met |
+| wrong decisions of five after +-40 mV at auto-zero (preamp_range) | 3 | 4 | 3 | 0 | 0 (plan) | not met |
+| read-out threshold on three mismatch samples, uV (preamp_threshold) | +25, below -30, +25 | | | | +-15 (plan) | not met |
+| C1 path in phi1 / phi2, worst over +-0.2 V, Ohm (switches) | | 2336 / 1204 | 1103 / 876 | | 1500 at ss (plan) | not met at ss_1v08_m40 |
 | trim DAC at code 0 / 31, I0 (trim_dac) | 0.755 / 1.244 | 0.755 / 1.244 | 0.755 / 1.243 | 0.756 / 1.243 | 0.75 / 1.25 nominal | met, monotonic on 10 samples |
-| non-overlap gaps, ns (clock_phases) | 0.32 to 0.37 | 0.32 to 0.39 | 0.47 to 0.55 | 0.32 to 0.37 | 0.3 to 0.6 (plan) | met |
+| non-overlap gaps, ns (clock_phases) | 0.32 to 0.37 | 0.32 to 0.39 | 0.47 to 0.54 | 0.31 to 0.36 | 0.3 to 0.6 (plan) | met |
 
-The open rows, with their reasons, are in signoff/pending. The model, the calibration sweep over 40 seeds,
-the drawn core and the logic's flow are not built yet.
+The open rows, with their reasons, are in signoff/pending. At tt_1v20_27 calibration finds code 17 while the
+staircase's mean error nulls near code 18.7, and at the slow corners it lands about four codes below the null;
+doc/notes.md has the attempts. The model, the calibration sweep over 40 seeds, the forced-code sweeps of the
+four corners, the drawn core and the logic's flow are not built or run yet.
 
 ## Commands
 
@@ -100,8 +106,12 @@ make sim      # the whole stage at typical as transistors, calibration included,
 make test     # pytest, then signoff run signoff/isegain.toml
 ```
 
-`make sim CORNER=ss_1v08_m40` runs another corner. `.ci/run` installs what the project uses into a local
-virtual environment and runs `make test`.
+`make sim CORNER=ss_1v08_m40` runs another corner, and `make sim-BENCH CORNER=X` runs any one bench of
+signoff/isegain.toml at one corner. `make code-sweep CORNER=X` runs the stage at forced trim codes side by side
+(CAL_EN low, TRIM_OVR from reset, one staircase; ISEGAIN_CODES and ISEGAIN_JOBS set the codes and how many run
+at once, one thread each) and records the signed gain error against the code in doc/code_sweep/;
+`make code-sweep-plot` draws doc/code_sweep.png from those records. `.ci/run` installs what the project uses
+into a local virtual environment and runs `make test`.
 
 ## Sign-off
 
@@ -112,17 +122,19 @@ prints that list.
 
 ## CPU time
 
-CPU time of one run of each bench on this machine (one ngspice thread each, the `user` time of `time
-signoff sim`), 2026-12-23:
+CPU time of one run of each bench on this machine (8 cores, one ngspice thread a run, the `user` time of
+`time signoff sim` with up to eight other runs beside it), 2026-12-24:
 
 | bench | CPU time a run | runs in CI |
 |---|---|---|
-| stage (240 cycles, about 690 MOS) | 25 to 26.5 min | 7 (four corners and three seeds) |
-| stage60 (240 cycles) | 26 min | 1 |
-| clock_phases | 6 min | 4 |
-| loop, ota_sat, bias_settle, trim_dac (ten samples), switches together | 0.8 to 1 min | 4 |
-| preamp_noise and preamp_range together | about 2 min | 4 |
+| stage (244 cycles, about 690 MOS) | 40 min (tt_1v20_27, first-cut OTAs), 50 min (present OTAs, with ten runs on eight cores) | 7 (four corners and three seeds) |
+| stage60 (244 cycles) | about the same as stage | 1 |
+| forced-code stage run of make code-sweep (126 cycles) | 23 min | none |
+| clock_phases (three duty cycles) | 5 min | 4 |
+| preamp_range (five decisions) | 8 min | 4 |
+| preamp_threshold (six decisions) | 9 min | 3 |
+| loop, ota_sat, bias_settle, trim_dac (ten samples), switches, preamp_noise together | about 1 min | 4 |
 
-A stage run is about twice the plan's budget of 12 CPU-minutes. The stage runs go side by side on 8 cores,
-so the CI wall time is about one stage run plus pytest; the measured wall time of the last CI run is
-35.5 minutes (2130 s, 254 CPU-minutes), SIGNOFF OPEN, on a clean clone of commit 2f7c454.
+A stage run is 0.9 of the first landing's 45 CPU-minutes measured here, against the plan's budget of 0.45,
+and the bench runs of CI add up to about ten such runs against 4.4 (signoff/pending, ci_budget). The stage
+runs go side by side on 8 cores, so the CI wall time is about one stage run plus the read-out benches.

@@ -14,6 +14,27 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
   The print step was decoupled from the maximum step, reltol went to 1e-3 (the floor test still passes), and the device
   count is being cut block by block.
 
+- **A looser truncation-error tolerance moved the gain error by up to 0.1 %.** With d_cosim in the deck,
+  ngspice sets trtol to 1 unless xtrtol is set. With xtrtol = 7 the stage run took 19.6 instead of 39.6
+  CPU-minutes, but the level-pair errors at tt_1v20_27 (code 17) went from a smooth bowl of -0.001 to
+  +0.092 % to a ragged -0.071 to +0.040 %, since the switches' channel charge is split differently when
+  their edges get fewer time points. The ideal network of the floor test does not show this, because it has
+  no MOS charge. We kept trtol at 1 for the stage.
+
+- **Settling figures could not fail.** Each node was judged against its own value at calibration start, so a run
+  with 1 s time constants passed. Each node is now judged against its median in the zero-input wait after the
+  first clear that follows calibration. A node outside 1 % of it at calibration start is read on through
+  calibration, so its settling time lands after calibration start and the margin goes negative.
+- **The C1 path was read at mid-rail only.** The row took the switch resistance at zero input. Over +-0.2 V
+  the worst is 2337 Ohm at ss_1v08_m40 against 1185 Ohm at mid-rail (switches bench), so the row now reads
+  the worst point of the sweep, and it is open.
+- **One level pair read 4 to 5 % on the mismatch samples.** The differential clear shorts the virtual grounds
+  and empties their offset charge, which the first transfer after it rebuilds, so that charge came out of the
+  first step of the staircase. The input now stays at zero for four transfers after each clear, the
+  measurement rejects a staircase that starts in the first transfer, and the rebuilt step is printed as
+  clear_offset_step_mv. At tt_1v20_27 on the nominal netlist the level pairs read within 0.002 % of the
+  first landing's.
+
 ## OTAs, CMFB and bias
 
 - **Loop-gain formula gave wrong values.** A double-injection formula with the wrong sign convention was used first. It was
@@ -29,6 +50,23 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
 - **A2 at the edge of the output swing was 30 dB at ss_1v08_85.** Two devices of about 0.15 V Vdsat share 0.34 V in each
   stack. A wider output stack and 10 to 20 mV less headroom in the sources and sinks give 34.8 dB; the swing margin there is
   still -25 mV (ota_sat, ss_1v08_85).
+- **The output stacks had no room for the swing.** With the outputs at +-0.2 V per side and the replica 42 mV
+  further out, the least Vds - Vdsat was -61 mV and the main OTA's gain fell by 40 % from mid-scale at
+  ss_1v08_85 (ota_sat), so the level-pair errors bowled by 0.29 % over the range. Four stacked devices of 0.14 to
+  0.17 V Vdsat did not fit the 0.30 V window at 1.08 V. We moved the sources, cascodes and sinks close to weak
+  inversion (about 0.13 V Vdsat, fingers of 10 um or less) and put a 0.8 MOhm resistor across the outputs, which
+  carries part of the output conductance so the gain changes less over the range. The margin is now 0.4 mV and
+  the droop 12.9 % at ss_1v08_85, 23.6 mV and 6.5 % at tt_1v20_27 (ota_sat). The wider pairs that win back the
+  loop bandwidth give 1.99 mS at ss_1v08_85, and the settling time constant is 0.95 ns there (loop).
+- **Bias devices read a tenth of their current.** A 51.7 um device of two fingers carried 2.3 uA where about
+  25 uA was expected (ota_sat, tt_1v20_27). The model gives wrong currents for fingers wider than 10 um, so
+  every finger is 10 um or less.
+- **VBCM sat at 0 V with weak-inversion sinks.** The diode through the cascode left the replica's cascode in
+  triode. A follower now takes VBCM from the replica's output.
+- **The loop bench printed figures from a false operating point at ss_1v08_m40.** Newton failed on about half of
+  small netlist changes and ngspice fell back to a transient start without saying so. The bench now checks its
+  stand-ins after the operating point and stops on a mismatch, and a 1 GOhm shunt on every node lets Newton
+  converge (it moves the phase margins by less than 0.1 deg at tt_1v20_27).
 - **Swing gain read -93 dB in the loop bench at ss_1v08_m40.** The operating point fell back to a transient start with the
   1 GH and 1 F break elements in place. The swing gain moved to the ota_sat bench, which has no reactive DC paths.
 - **The loop looked faster at ss than at tt.** Bench switches of 4 um were so resistive that they isolated the load
@@ -136,6 +174,12 @@ of the cycle's end moves, and the latch has decided before the next stage's swit
   hold now tracks only in the auto-zero and strobe cycles (HOLD gated by AZ_EN or STB_EN), so each sample starts
   from the one before. At +5 mV of offset the sweep then reads 30 mV per mV at the latch input, in even steps
   (preamp_range, tt_1v20_27).
+- **A faster hold did not rescue the slow corners.** At ss_1v08_85 and ss_1v08_m40 the phases follow CLK by
+  about 5 ns, so the hold tracks for only about 4 ns after its 3 ns blanking, and four of the ten decisions of
+  preamp_range go wrong there. We tried a 300 fF hold capacitor, a 100 fF first coupling capacitor and 1.8 ns of
+  blanking: the wrong decisions stayed at 4 at both slow corners and fell from 3 to 2 at tt_1v20_27
+  (preamp_range, signoff sim), while the noise estimate rose to 99 uV at tt_1v20_27. We kept the larger
+  capacitors. The row stays open.
 - **The hold's charge landed partly through the stage-2 auto-zero switch.** With the hold 0.12 ns after the
   release, the held step at stage 2's input was 1.63 mV in the auto-zero cycle and 1.73 mV in the strobe cycle
   at 40 mV of offset. Two more inverters before HOLD give 0.22 ns.
@@ -153,9 +197,20 @@ Each attempt is a `signoff sim` of the stage bench at tt_1v20_27 on the schemati
    step low during the search so that it rounds, and the hold tracking only in the decision cycles: code 17,
    0.0916 %. The residual now nulls at code 17.2.
 
-In every attempt the staircase's pair errors form a bowl: at code 17 they run from 0.000 % at mid-scale to
-+0.058 % between +0.32 and +0.4 V and +0.092 % between -0.4 and -0.32 V, and they fall by about 0.021 % a code.
-The mean error nulls near code 18.6, where the worst pair would be about 0.05 %. So the residual's null lies
-about 1.2 codes below the staircase's, which is not found in the read-out (its own threshold is within 20 uV),
-and the bowl leaves at least 0.05 % at the best code. The next steps are the output stacks (the bowl) and a
-forced-code sweep of the residual against the staircase. The row stays open.
+In the first three attempts the staircase's pair errors formed a bowl: at code 17 they ran from 0.000 % at
+mid-scale to +0.058 % between +0.32 and +0.4 V and +0.092 % between -0.4 and -0.32 V, and they fell by about
+0.021 % a code. The mean error nulled near code 18.6, so the residual's null lay about 1.2 codes below the
+staircase's. We first suspected the replica's lag behind the main output after a clear. Four zero-input
+transfers after each clear moved every level pair by less than 0.002 % at tt_1v20_27, so the lag is not
+the cause on the nominal netlist.
+
+4. Output stacks near weak inversion with a linear load across the outputs (OTAs, CMFB and bias above), and
+   the four-transfer wait after each clear: code 17, 0.0755 %, spread 0.065 %, mean +0.040 % (code 16 reads
+   +0.064 % mean), so the row is met. The mean still nulls near code 18.7, 1.7 codes above the code found.
+
+At ss_1v08_85 the same netlist calibrates to code 13 and reads 0.226 % (mean +0.141 %, spread 0.154 %), while
+code 16 reads a mean of +0.048 % (0.126 % worst), so there the found code lies about four codes below the
+staircase's null with no decision against its held input. The read-out holds the static residual at the end of
+phi1 at +-0.4 V, and the staircase's gain follows the charge that each transfer moves. We have not yet found the
+term that separates the two and grows at the slow corner. This stays open under gain_error (calibration in
+signoff/pending).
