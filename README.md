@@ -61,9 +61,9 @@ SystemVerilog, run inside ngspice through d_cosim on Icarus in the whole-stage t
 
 ## Results
 
-All figures are from the schematic (no block is drawn or extracted yet). They come from the CI run of the
-commit that brought them (`.ci/run` on a clean clone, 2026-12-24, SIGNOFF OPEN), the same as
-`signoff run signoff/isegain.toml` printed on that netlist before it. Limits are the specification's, or the
+All figures are from the schematic (no block is drawn or extracted yet). They come from the CI run of commit
+5912700 (`.ci/run` on a clean clone, 2026-12-24, SIGNOFF OPEN), the same as `signoff run
+signoff/isegain.toml` printed on that netlist before it. Limits are the specification's, or the
 plan's block budgets where marked.
 
 | figure (schematic) | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_85 | limit | status |
@@ -127,8 +127,8 @@ CPU time of one run of each bench on this machine (8 cores, one ngspice thread a
 
 | bench | CPU time a run | runs in CI |
 |---|---|---|
-| stage (244 cycles, about 690 MOS) | 40 min (tt_1v20_27, first-cut OTAs), 50 min (present OTAs, with ten runs on eight cores) | 7 (four corners and three seeds) |
-| stage60 (244 cycles) | about the same as stage | 1 |
+| stage (244 cycles, about 690 MOS) | 40 min (tt_1v20_27, first-cut OTAs), 42 to 46 min in CI (present OTAs) | 7 (four corners and three seeds) |
+| stage60 (244 cycles) | 43 min in CI | 1 |
 | forced-code stage run of make code-sweep (126 cycles) | 23 min | none |
 | clock_phases (three duty cycles) | 5 min | 4 |
 | preamp_range (five decisions) | 8 min | 4 |
@@ -136,5 +136,7 @@ CPU time of one run of each bench on this machine (8 cores, one ngspice thread a
 | loop, ota_sat, bias_settle, trim_dac (ten samples), switches, preamp_noise together | about 1 min | 4 |
 
 A stage run is 0.9 of the first landing's 45 CPU-minutes measured here, against the plan's budget of 0.45,
-and the bench runs of CI add up to about ten such runs against 4.4 (signoff/pending, ci_budget). The stage
-runs go side by side on 8 cores, so the CI wall time is about one stage run plus the read-out benches.
+and the CI run adds up to about 9.4 such runs against 4.4 (signoff/pending, ci_budget). The stage
+runs go side by side on 8 cores, so the CI wall time is about one stage run plus the read-out benches. The
+CI run of commit 5912700 on a clean clone took 3461 s (57.7 minutes, 424 CPU-minutes with pytest), SIGNOFF
+OPEN.
