@@ -35,6 +35,16 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
   clear_offset_step_mv. At tt_1v20_27 on the nominal netlist the level pairs read within 0.002 % of the
   first landing's.
 
+- **The gains of the two OTAs read 4 % apart at equal output levels.** ota_sat drove only one gate of each
+  pair with its AC source, and the common-mode part of that drive turned into a differential output once the
+  swing unbalanced the stacks. The two gates are now driven in antiphase, and the gains agree within 0.12 %
+  (ota_sat, every corner).
+- **The first forced-code run had no logic.** The sweep's deck included the stage subcircuit by path, so the
+  $ROOT in its d_cosim model was never replaced and Icarus found no build. The run went its 126 cycles with
+  the FSM absent, and the measurement found no staircase. The deck now inlines the stage subcircuit and the
+  kit's cell library, which holds the stage's own read-out buffers. At code 17 the forced run then read every
+  level pair within 0.001 % of the calibrated run (tt_1v20_27).
+
 ## OTAs, CMFB and bias
 
 - **Loop-gain formula gave wrong values.** A double-injection formula with the wrong sign convention was used first. It was
