@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_1v20_27
 CONFIG := signoff/isegain.toml
 
-.PHONY: all rtl gmid plots sim sim60 code-sweep code-sweep-plot cal-sweep core model test clean
+.PHONY: all rtl gmid plots sim sim60 code-sweep code-sweep-plot crossings cal-sweep core model test clean
 
 all: rtl
 
@@ -43,9 +43,22 @@ code-sweep: rtl
 code-sweep-plot:
 	$(PYTHON) -m isegain.plot_code_sweep --records doc/code_sweep --out doc/code_sweep.png
 
+# CROSSINGS
+# Each block's shortest bench at the crossings of supply, temperature and process, three runs at a time,
+# recorded in doc/crossings.md. The mismatch samples of trim_dac are left out.
+CROSSINGS := ss_1v08_m40,ff_1v08_85,ff_1v32_m40,ss_1v32_85,ss_1v08_85_bcs,ff_1v32_85_wcs
+crossings:
+	signoff sim sweeps/crossings.toml loop ota_sat bias_settle clock_phases switches trim_dac preamp_noise \
+	  --corner $(CROSSINGS) --samples 0 -j 3
+
+# DRAWN CORE
+core:
+	$(PYTHON) layout/ota_core.py build/layout/ota_core.gds
+	$(PYTHON) layout/plot_core.py build/layout/ota_core.gds doc/ota_core.png
+
 # NOT BUILT YET
-cal-sweep core model:
-	@echo "make $@: not built yet; see the rows model, model_cal and ota_core_layout in signoff/pending" >&2
+cal-sweep model:
+	@echo "make $@: not built yet; see the rows model and model_cal in signoff/pending" >&2
 	@exit 1
 
 # TESTS

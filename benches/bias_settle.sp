@@ -23,7 +23,7 @@ xp2 p2 low vdd 0 sg13g2_inv_1
 xp2b p2b p2 vdd 0 sg13g2_inv_1
 xrst rst vdd vdd 0 sg13g2_inv_1
 xrstb rstb rst vdd 0 sg13g2_inv_1
-xcore vdd 0 vgmp vgmn vgrp vgrn vcmi omp omn orp orn vbn vbnc vbp vbpc vcmfbm vcmfbr tail2 ota_core
+xcore vdd 0 vgmp vgmn vgrp vgrn vcmi omp omn orp orn vbn vbnc vbpc vcmfbm vcmfbr tail2 ota_core
 xcmfbm vdd 0 omp omn vcmfbm vcm vbcm p1 p1b p2 p2b rst rstb sc_cmfb
 xcmfbr vdd 0 orp orn vcmfbr vcm vbcm p1 p1b p2 p2b rst rstb sc_cmfb
 bgmp vgmp 0 v=v(vcmi)+0.5*(v(omp)-v(omn))

@@ -58,7 +58,7 @@ xs6 nexttop vcmi p2 p2b vdd vss bench_switch
 * CLOSED LOOPS
 * Loop gains by Middlebrook double injection at the four OTA outputs: a voltage source
 * in series (a side at the OTA, b side at the network) and a current source into the b side.
-xcore vdd 0 vgmp vgmn vgrp vgrn vcmi amp amn arp arn vbn vbnc vbp vbpc vcmfbm vcmfbr tail2 ota_core
+xcore vdd 0 vgmp vgmn vgrp vgrn vcmi amp amn arp arn vbn vbnc vbpc vcmfbm vcmfbr tail2 ota_core
 xdac tail2 vbn 0 bench_dac
 vimp amp omp dc 0 ac 0
 vimn amn omn dc 0 ac 0
@@ -101,7 +101,7 @@ lcr cmr vcmfbr 1g
 * OPEN LOOP
 * A second core with an LC break at every input (1 GH for DC, 1 F for the test signal) gives
 * A1, A2 and A3 at the same operating point.
-xcore2 vdd 0 ggmp ggmn ggrp ggrn vcmi qmp qmn qrp qrn vbn vbnc vbp vbpc vcmfbm2 vcmfbr2 tail2b ota_core
+xcore2 vdd 0 ggmp ggmn ggrp ggrn vcmi qmp qmn qrp qrn vbn vbnc vbpc vcmfbm2 vcmfbr2 tail2b ota_core
 xdac2 tail2b vbn 0 bench_dac
 xcmfbm2 vdd 0 qmp qmn vcmfbm2 vcm vbcm p1 p1b p2 p2b rst rstb sc_cmfb
 xcmfbr2 vdd 0 qrp qrn vcmfbr2 vcm vbcm p1 p1b p2 p2b rst rstb sc_cmfb

@@ -12,7 +12,7 @@ from . import measure, stage
 CODES = (4, 8, 12, 16, 20, 24, 28)
 # Reset release, the FSM's settle wait with CAL_EN low, the clear, its zero-input wait and one staircase.
 CYCLES = 126
-PERIOD = "25n"
+PERIOD = os.environ.get("ISEGAIN_PERIOD", "25n")
 # A forced-code run takes about 12 CPU-minutes at tt_1v20_27; this bounds a hung run.
 RUN_LIMIT_S = 4 * 3600
 

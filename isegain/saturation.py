@@ -45,7 +45,7 @@ LEVELS = ["print v(omp) v(omn) v(orp) v(orn)"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # The core's ports as the deck below wires them.
-CORE_NODES = "vdd 0 vgmp vgmn vgrp vgrn vcmi omp omn orp orn vbn vbnc vbp vbpc vcmfbm vcmfbr tail2"
+CORE_NODES = "vdd 0 vgmp vgmn vgrp vgrn vcmi omp omn orp orn vbn vbnc vbpc vcmfbm vcmfbr tail2"
 MAIN_PAIR_GATES = ("vgmp", "vgmn")
 LEVEL_TOLERANCE = 1e-3  # V of differential output
 

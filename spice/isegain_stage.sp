@@ -9,7 +9,7 @@ xrstbuf rstb rst VDD VSS sg13g2_inv_2
 xbias VDD VSS IREF rstb rst vbn vbnc vbp vbpc vbcm vcmi VCM vcalp vcaln bias
 
 * OTAS AND TRIM
-xcore VDD VSS vgmp vgmn vgrp vgrn vcmi VOUTP VOUTN voutrp voutrn vbn vbnc vbp vbpc vcmfbm vcmfbr tail2 ota_core
+xcore VDD VSS vgmp vgmn vgrp vgrn vcmi VOUTP VOUTN voutrp voutrn vbn vbnc vbpc vcmfbm vcmfbr tail2 ota_core
 xdac VDD VSS tail2 vbn dac0 dac1 dac2 dac3 dac4 cal_sel trim_dac
 xcmfbm VDD VSS VOUTP VOUTN vcmfbm VCM vbcm p1 p1b p2 p2b rst rstb sc_cmfb
 xcmfbr VDD VSS voutrp voutrn vcmfbr VCM vbcm p1 p1b p2 p2b rst rstb sc_cmfb

@@ -1,4 +1,4 @@
-.subckt ota_main VDD VSS INP INN IN2P IN2N OUTP OUTN VBN VBNC VBP VBPC VCMFB TAIL2
+.subckt ota_main VDD VSS INP INN IN2P IN2N OUTP OUTN VBN VBNC VBPC VCMFB TAIL2
 
 * INPUT PAIRS
 xm1a foldn INP tail1 VSS sg13_lv_nmos w=72u l=0.2u ng=16 ad=13.68p as=14.54p pd=78.08u ps=87.08u $ gm/ID near 20 gives 2.0 mS at ss 85 C, which makes up for the wider output stack's drain load
@@ -6,6 +6,16 @@ xm1b foldp INN tail1 VSS sg13_lv_nmos w=72u l=0.2u ng=16 ad=13.68p as=14.54p pd=
 xm2a foldn IN2P TAIL2 VSS sg13_lv_nmos w=72u l=0.2u ng=16 ad=13.68p as=14.54p pd=78.08u ps=87.08u $ equal to pair 1, so A3 tracks A2
 xm2b foldp IN2N TAIL2 VSS sg13_lv_nmos w=72u l=0.2u ng=16 ad=13.68p as=14.54p pd=78.08u ps=87.08u $ as xm2a
 xm0 tail1 VBN VSS VSS sg13_lv_nmos w=62u l=1u ng=62 ad=11.78p as=12.08p pd=85.56u ps=88.16u $ 62 tail units of W=1u L=1u, I0
+
+* NEUTRALIZATION
+* The folding nodes follow the outputs by about 2 % (the cascodes' gds over gm), so each pair's drain
+* overlap acts as feedback capacitance in parallel with C2, about 0.07 % of it, which the virtual-ground
+* residual does not show and calibration cannot remove. Each gate also sees the opposite folding node
+* through a half-width device with source and drain both there (two overlaps), which cancels it.
+xn1a foldp INP foldp VSS sg13_lv_nmos w=36u l=0.2u ng=8 ad=6.84p as=7.7p pd=39.04u ps=48.04u $ off, Vgs about -0.4 V
+xn1b foldn INN foldn VSS sg13_lv_nmos w=36u l=0.2u ng=8 ad=6.84p as=7.7p pd=39.04u ps=48.04u $ as xn1a
+xn2a foldp IN2P foldp VSS sg13_lv_nmos w=36u l=0.2u ng=8 ad=6.84p as=7.7p pd=39.04u ps=48.04u $ as xn1a, for pair 2
+xn2b foldn IN2N foldn VSS sg13_lv_nmos w=36u l=0.2u ng=8 ad=6.84p as=7.7p pd=39.04u ps=48.04u $ as xn2a
 
 * CURRENT SOURCES
 xm3a foldp sourcegate VDD VDD sg13_lv_pmos w=768u l=0.3u ng=80 ad=145.9p as=147.7p pd=798.4u ps=817.6u $ 300 uA at 0.4 uA/um, Vdsat 0.14 V at ss 85 C, 9.6u fingers stay inside the model's range
@@ -35,9 +45,4 @@ xm6b sinkn VCMFB VSS VSS sg13_lv_nmos w=320u l=0.4u ng=64 ad=60.8p as=61.75p pd=
 * changes less over the range and sits lower at the cold corner.
 xrl OUTP OUTN VSS rppd w=0.5u l=160u b=9 $ 0.8 MOhm differential, about a tenth of the output conductance at mid-scale
 
-* WIRE LOAD
-xcw1 foldp VSS cparasitic c=10f
-xcw2 foldn VSS cparasitic c=10f
-xcw3 OUTP VSS cparasitic c=5f
-xcw4 OUTN VSS cparasitic c=5f
 .ends ota_main

@@ -6,9 +6,9 @@ xc1_n top_n in_n cap_cmim w=11.495u l=11.495u $ 0.2 pF, the next stage's C1
 
 * OUTPUT PLATE
 xm_input_p_n in_p P1 OUTP VSS sg13_lv_nmos w=40u l=0.13u ng=2 ad=7.6p as=13.6p pd=40.76u ps=81.36u $ same as the integrator's input switch
-xm_input_p_p in_p P1B OUTP VDD sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ same as the integrator's input switch
+xm_input_p_p in_p P1B OUTP VDD sg13_lv_pmos w=84u l=0.13u ng=14 ad=15.96p as=17.76p pd=89.32u ps=101.9u $ same as the integrator's input switch
 xm_input_n_n in_n P1 OUTN VSS sg13_lv_nmos w=40u l=0.13u ng=2 ad=7.6p as=13.6p pd=40.76u ps=81.36u $ same as the integrator's input switch
-xm_input_n_p in_n P1B OUTN VDD sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ same as the integrator's input switch
+xm_input_n_p in_n P1B OUTN VDD sg13_lv_pmos w=84u l=0.13u ng=14 ad=15.96p as=17.76p pd=89.32u ps=101.9u $ same as the integrator's input switch
 xm_common_p_n in_p P2 VCM VSS sg13_lv_nmos w=40u l=0.13u ng=2 ad=7.6p as=13.6p pd=40.76u ps=81.36u $ 20 um fingers avoid the narrow-width Vt rise, 0.75 kOhm at VDD/2, ss_1v08_m40
 xm_common_p_p in_p P2B VCM VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ adds a tenth of the conductance at VDD/2, kept small
 xm_common_n_n in_n P2 VCM VSS sg13_lv_nmos w=40u l=0.13u ng=2 ad=7.6p as=13.6p pd=40.76u ps=81.36u $ 20 um fingers avoid the narrow-width Vt rise, 0.75 kOhm at VDD/2, ss_1v08_m40

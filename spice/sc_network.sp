@@ -19,7 +19,7 @@ xctie_n tie_b_n tie_a_n cap_cmim w=5.72u l=5.72u $ 0.05 pF, a quarter of C1
 
 * INPUT PLATE, P SIDE
 xm_input_p_n in_p SIN INP VSS sg13_lv_nmos w=40u l=0.13u ng=2 ad=7.6p as=13.6p pd=40.76u ps=81.36u $ 20 um fingers avoid the narrow-width Vt rise, 0.75 kOhm at mid-rail, ss_1v08_m40
-xm_input_p_p in_p SINB INP VDD sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ covers the upper half of the input swing
+xm_input_p_p in_p SINB INP VDD sg13_lv_pmos w=84u l=0.13u ng=14 ad=15.96p as=17.76p pd=89.32u ps=101.9u $ 1 kOhm worst with the NMOS at ss_1v08_m40, in 6 um fingers because wider ones raise the PMOS Vt
 xm_scp_p_n in_p SCP VCALP VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ off at 11/12 VDD, minimum
 xm_scp_p_p in_p SCPB VCALP VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 0.7 kOhm at 11/12 VDD, ss
 xm_scn_p_n in_p SCN VCALN VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 0.6 kOhm at 1/12 VDD, ss
@@ -29,7 +29,7 @@ xm_common_p_p in_p P2B VCM VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p 
 
 * INPUT PLATE, N SIDE
 xm_input_n_n in_n SIN INN VSS sg13_lv_nmos w=40u l=0.13u ng=2 ad=7.6p as=13.6p pd=40.76u ps=81.36u $ 20 um fingers avoid the narrow-width Vt rise, 0.75 kOhm at mid-rail, ss_1v08_m40
-xm_input_n_p in_n SINB INN VDD sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ covers the upper half of the input swing
+xm_input_n_p in_n SINB INN VDD sg13_lv_pmos w=84u l=0.13u ng=14 ad=15.96p as=17.76p pd=89.32u ps=101.9u $ 1 kOhm worst with the NMOS at ss_1v08_m40, in 6 um fingers because wider ones raise the PMOS Vt
 xm_scp_n_n in_n SCP VCALN VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 0.6 kOhm at 1/12 VDD, ss
 xm_scp_n_p in_n SCPB VCALN VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ off at 1/12 VDD, minimum
 xm_scn_n_n in_n SCN VCALP VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ off at 11/12 VDD, minimum

@@ -28,6 +28,15 @@ Each entry gives what failed, its cause and the fix. Figures name the bench and 
 - **The C1 path was read at mid-rail only.** The row took the switch resistance at zero input. Over +-0.2 V
   the worst is 2337 Ohm at ss_1v08_m40 against 1185 Ohm at mid-rail (switches bench), so the row now reads
   the worst point of the sweep, and it is open.
+- **The C1 input switch was too weak at ss_1v08_m40.** Near mid-rail at -40 C and 1.08 V the NMOS fades
+  before the 24 um PMOS, whose well sits at VDD, turns on, so the path reached 2336 Ohm about 50 mV above
+  mid-rail. We widened the PMOS to 84 um in 6 um fingers (sc_network and its copy in sc_load) and kept the
+  NMOS at 40 um, since P1's clock gaps have only 14 to 18 ps of margin. The path is now 1394 Ohm there and
+  819 Ohm at ss_1v08_85 (switches), and the clock gaps are unchanged (clock_phases at ss_1v08_m40 and
+  ff_1v32_85). In the kit model the PMOS threshold rises with finger width above 10 um, so switch PMOS
+  fingers stay at 6 um. Tying the PMOS well to its source would give eight times the conductance at
+  mid-rail, but the plate swings to VCALP or VCALN during calibration and would forward-bias the well by up
+  to 0.44 V.
 - **One level pair read 4 to 5 % on the mismatch samples.** The differential clear shorts the virtual grounds
   and empties their offset charge, which the first transfer after it rebuilds, so that charge came out of the
   first step of the staircase. The input now stays at zero for four transfers after each clear, the
@@ -221,6 +230,39 @@ the cause on the nominal netlist.
 At ss_1v08_85 the same netlist calibrates to code 13 and reads 0.226 % (mean +0.141 %, spread 0.154 %), while
 code 16 reads a mean of +0.048 % (0.126 % worst), so there the found code lies about four codes below the
 staircase's null with no decision against its held input. The read-out holds the static residual at the end of
-phi1 at +-0.4 V, and the staircase's gain follows the charge that each transfer moves. We have not yet found the
-term that separates the two and grows at the slow corner. This stays open under gain_error (calibration in
-signoff/pending).
+phi1 at +-0.4 V, and the staircase's gain follows the charge that each transfer moves.
+
+5. Neutralized input pairs (below): code 17, 0.0512 %, mean -0.024 %, spread 0.059 %; code 16 reads 0.033 %
+   (stage bench, signoff sim at tt_1v20_27, one run).
+
+- **A gain error that the virtual-ground residual does not show.** For each transfer the charge balance on
+  the main virtual ground gives the output step from the input and from the virtual-ground voltages at the
+  end of phi2 and at the end of phi1. We read those voltages in the stage waveform around the calibrated
+  staircase and computed each level pair's error from them. At tt_1v20_27 that gave a mean of -0.043 %
+  while the staircase read +0.040 %, and at ss_1v08_85 +0.066 % against +0.141 %, so about 0.08 % of
+  error came from charge that the residual does not carry. A forced run at twice the period (code 13,
+  ss_1v08_85, make code-sweep with ISEGAIN_PERIOD=50n) read the same mean (0.149 against 0.141 %), so it is not
+  settling. The folding nodes follow the outputs by 2.2 % (8.7 mV at -0.4 V, ota_sat at tt_1v20_27), since
+  the cascodes' gds is 2 % of their gm, and the pair's gate-drain capacitance is about 32 fF (28 fF of it
+  overlap). That capacitance acts in parallel with C2 and lowers the gain by about 0.07 %, and calibration
+  cannot see it. Each gate now also sees the opposite folding node through an off device of half the pair's
+  width with source and drain both there. The unexplained part fell to +0.019 % at tt_1v20_27 and +0.010 %
+  at ss_1v08_85, the pair errors' bowl flattened, and the phase margin and settling time constant barely
+  moved (83.6 deg, 0.97 ns at ss_1v08_85, loop).
+
+At ss_1v08_85 the neutralized netlist calibrates to code 12 and reads 0.184 % (mean +0.105 %), while code 16
+reads 0.088 %. At the instants when the hold opens, the main virtual ground's difference between the strobe
+and auto-zero cycles crosses zero near code 14.5 (+72 uV at code 14, -205 uV at code 16), but the latch input
+reads zero at +227 uV of it, against -84 uV at tt_1v20_27 (18 mV/mV of preamplifier gain there, 29 at
+tt_1v20_27). So the read-out's threshold at the slow corner costs about two codes, and the remaining code or
+so is the difference between the static residual that calibration holds and the staircase's pairs, which
+carry the integrator's slow drift with the output level (about 260 uV per volt and cycle at both corners).
+
+## Crossings
+
+- **The OTA stacks lose saturation where passives and transistors sit at opposite corners.** At ff_1v08_85,
+  ss_1v08_85 with bcs passives and ff_1v32_85 with wcs passives, the margin at the input common mode is -4 to
+  -21 mV and the swing margin -8 to -24 mV (ota_sat, make crossings). The bias sets these headrooms with
+  rppd drops, which follow the transistors only when both move to the same corner. Not mended yet.
+- **The clock gap shrinks to 0.212 ns at ff_1v32_m40** (clock_phases, make crossings), since the gap varies
+  2.6 times over the crossings against the 1.45 that the generator was sized for. Not mended yet.
