@@ -266,3 +266,25 @@ carry the integrator's slow drift with the output level (about 260 uV per volt a
   rppd drops, which follow the transistors only when both move to the same corner. Not mended yet.
 - **The clock gap shrinks to 0.212 ns at ff_1v32_m40** (clock_phases, make crossings), since the gap varies
   2.6 times over the crossings against the 1.45 that the generator was sized for. Not mended yet.
+
+## Drawn core
+
+- **The core's bench first drew its bias from the bias block,** so the sign-off judged the row on the
+  schematic only, since the bias block has no layout. The bench now carries a copy of the bias mirrors
+  (benches/ota_core_loop.sp). That copy repeats spice/bias.sp and leaves out its power-down switches, so
+  the bench's bias differs from the stage's. This is still to be resolved.
+- **LVS refuses the cparasitic wire loads** inside ota_main, so they were taken out of the schematic. The
+  stage and every bench now simulate ota_main without its wire-load estimates while the schematic is still
+  what they simulate. They must come back until the core's layout key lands.
+- **The first DRC found 136 errors.** Half of a 9.865 um finger put shapes off the grid, and gate and drain
+  stubs stood 0.12 um apart on Metal2 at the narrow dummy units. The drain strap centre is snapped to 5 nm,
+  and the stubs keep a minimum distance. DRC then read 0 errors (signoff run signoff/ota_core.toml).
+- **The extracted core carries far more wiring than the estimates.** Extraction gave about 345 fF on each
+  folding node and 155 to 190 fF on each output, against 10 and 5 fF. Most of it is long parallel Metal3
+  tracks out to the columns at the right edge. The extracted unity-gain frequency is 20 to 40 % below the
+  schematic's (ota_core_loop at the four corners), and 120 MHz at ss_1v08_85 falls short of the 0.86 ns
+  settling budget. Doubling the track pitches recovered about 15 % of it at 38 % more area. Shorter
+  tracks, with columns beside each OTA, are the fix still to be drawn.
+- **LVS fails after the neutralizing devices were added to ota_main.** The layout has 21 NMOS against 29 in
+  the schematic. The eight neutralizing devices are not drawn yet.
+
