@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_1v20_27
 CONFIG := signoff/isegain.toml
 
-.PHONY: all rtl gmid plots sim sim60 code-sweep code-sweep-plot crossings cal-sweep core model test clean
+.PHONY: all rtl gmid plots sim sim60 code-sweep code-sweep-plot crossings cal-sweep core core-plot model test clean
 
 all: rtl
 
@@ -35,7 +35,7 @@ sim-%: rtl
 # The stage at forced codes side by side (ISEGAIN_JOBS at once, one thread each), recorded in doc/code_sweep/.
 SWEEP_RUN := build/signoff/code_sweep.sim.code_sweep/spec/code_sweep/$(CORNER)
 code-sweep: rtl
-	signoff sim signoff/code_sweep.toml code_sweep --corner $(CORNER) --samples 0
+	signoff sim sweeps/code_sweep.toml code_sweep --corner $(CORNER) --samples 0
 	mkdir -p doc/code_sweep
 	{ echo "# written by make code-sweep CORNER=$(CORNER) on $$(date -u +%F), schematic"; \
 	  cat $(SWEEP_RUN)/code_sweep.csv; } > doc/code_sweep/$(CORNER).csv
@@ -52,8 +52,13 @@ crossings:
 	  --corner $(CROSSINGS) --samples 0 -j 3
 
 # DRAWN CORE
+# Magic's extraction writes one transistor a finger; the stage simulates it with the fingers merged.
 core:
 	$(PYTHON) layout/ota_core.py build/layout/ota_core.gds
+	signoff extract signoff/ota_core.toml ota_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/ota_core.spice build/extracted/ota_core_merged.spice
+
+core-plot: core
 	$(PYTHON) layout/plot_core.py build/layout/ota_core.gds doc/ota_core.png
 
 # NOT BUILT YET
@@ -62,8 +67,9 @@ cal-sweep model:
 	@exit 1
 
 # TESTS
-test: rtl
+test: rtl core
 	$(PYTHON) -m pytest -q
+	signoff run signoff/ota_core.toml
 	signoff run $(CONFIG)
 
 clean:

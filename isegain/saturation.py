@@ -192,6 +192,16 @@ def value(values, name, where):
     return values[name]
 
 
+def owner(path, nets):
+    """The OTA a device belongs to: its instance under the core in the schematic, or the prefix of
+    its inner net in the flat extracted netlist (xcore.xmain_foldp)."""
+    parts = path.split(".")
+    if len(parts) >= 3:
+        return parts[1]
+    inner = [net.split(".", 1)[1] for net in (nets[0], nets[2]) if net.startswith(parts[0] + ".")]
+    return inner[0].split("_")[0] if inner else "core"
+
+
 def margins(text, found):
     """Worst margins, gains, output common modes, pair-1 gm and supply current from the deck's log."""
     runs = re.split(r"(?m)^case ", text)[1:]
@@ -219,16 +229,17 @@ def margins(text, found):
             probe = f"@n.{path}.n{model}"
             vds, vdss, gm, ids = (value(values, f"{probe}[{quantity}]", where) for quantity in QUANTITIES)
             least = margin(vds, vdss)
-            if kind not in result["worst"] or least < result["worst"][kind][0]:
+            # Dummies and neutralizing devices have source and drain on one node and carry no current.
+            shorted = nets[0] == nets[2]
+            if not shorted and (kind not in result["worst"] or least < result["worst"][kind][0]):
                 result["worst"][kind] = (least, path, main, replica)
             if key == ("cm", 0, 0):
                 # Pair 1 of the main OTA is the pair whose gates are the main virtual grounds.
-                if nets[1] in MAIN_PAIR_GATES:
+                if nets[1] in MAIN_PAIR_GATES and not shorted:
                     gm_main.append((nets[1], gm))
                 # Every supply current of the core enters through a PMOS source on VDD.
-                if "pmos" in model and nets[2] == "vdd":
-                    owner = path.split(".")[1] if path.count(".") >= 2 else "core"
-                    supply[owner] = supply.get(owner, 0) + abs(ids)
+                if "pmos" in model and "vdd" in (nets[0], nets[2]):
+                    supply[owner(path, nets)] = supply.get(owner(path, nets), 0) + abs(ids)
     if {gate for gate, _ in gm_main} != set(MAIN_PAIR_GATES):
         raise ValueError("no pair-1 device of the main OTA on one of its virtual grounds")
     if set(supply) != {"xmain", "xreplica"}:

@@ -33,16 +33,16 @@ TOPMETAL1 = (126, 0)
 GRID = 0.005
 VIA = 0.19
 STUB = 0.30                 # Metal2 stub width
-TRACK = 0.40                # Metal3 track width
+TRACK = 0.30                # Metal3 track width
 TRACK_PITCH = 2.0
-COLUMN = 0.50               # Metal4 column width
+COLUMN = 0.30               # Metal4 column width
 COLUMN_PITCH = 2.0
 UNIT_GAP = 1.0
 TAP_GAP = 1.5
 TAP_EVERY = 20.0            # latch-up: every device edge within 20 um of a tap
 TOP_CLEAR = 1.2             # unit top to first top track
 BOTTOM_CLEAR = 2.5          # unit bottom to first bottom track
-ROW_GAP = 2.0
+ROW_GAP = 1.0
 
 # DEVICE VARIANTS
 # name: (PCell, width, length, fingers); a unit is one PCell instance, and the schematic's devices are
@@ -122,9 +122,12 @@ def mos_unit(cell, library, variant, x, y, gate, source, drain):
     source_x = x + unit_width / 2
     square(cell, VIA1, source_x, y - 0.65, VIA)
     drain_x = max(x + unit_width - 0.45, gate_x + 0.65)
-    exits = [(gate, gate_x, y + finger + 0.345, "up"),
-             (drain, drain_x, middle, "up"),
-             (source, source_x, y - 0.65, "down")]
+    exits = [(gate, gate_x, y + finger + 0.345, "up"), (drain, drain_x, middle, "up")]
+    if source == drain:
+        # source bus tied up to the drain strap, so one track serves both
+        rect(cell, METAL2, source_x - STUB / 2, y - 0.80, source_x + STUB / 2, middle)
+    else:
+        exits.append((source, source_x, y - 0.65, "down"))
     return unit_width, finger + 0.5, exits
 
 
@@ -141,15 +144,15 @@ def tap_unit(cell, x, y, net, well):
 
 
 def resistor_unit(cell, library, x, y, first, second):
-    """The meander lies on its side, both contacts at its left end."""
-    shift = (x + 160.61, y + 0.2)
-    cell.add(gdstk.Reference(library["r_load"], shift, rotation=1.5707963267948966))
+    """The meander lies on its side, both contacts at its left end, next to the columns."""
+    shift = (x + 0.7, y + 6.82)
+    cell.add(gdstk.Reference(library["r_load"], shift, rotation=-1.5707963267948966))
     exits = []
-    for (along, across), net, way in zip(RES_TERMINALS, (first, second), ("down", "up")):
-        px, py = shift[0] - across, shift[1] + along
+    for (along, across), net, way in zip(RES_TERMINALS, (first, second), ("up", "down")):
+        px, py = shift[0] + across, shift[1] - along
         square(cell, VIA1, px, py, VIA)
         exits.append((net, px, py, way))
-    return 161.3, 7.0, exits
+    return 162.0, 7.0, exits
 
 
 def cap_unit(cell, library, x, y, top, bottom):
@@ -176,7 +179,7 @@ def item_width(item):
     if item[0] == "mos":
         _, _, length, fingers = MOS[item[1]]
         return fingers * (length + 0.38) + 0.3
-    return 161.3 if item[0] == "res" else CAP_SIZE + 1.2
+    return 162.0 if item[0] == "res" else CAP_SIZE + 1.2
 
 
 def row(cell, library, y, items, well=None):
@@ -215,16 +218,18 @@ def row(cell, library, y, items, well=None):
 
 
 def track_nets(exits):
-    """Track order of a channel: the virtual grounds between two VSS shields, then the rest."""
+    """Track order of a channel: the virtual grounds between two VSS shields, the folding nodes and
+    outputs, then the rest."""
     present = {e[0] for e in exits}
     shielded = [net for net in SHIELDED if net in present]
     nets = ["VSS"] + shielded + ["VSS"] if shielded else []
+    nets += [net for net in FAST if net in present]
     return nets + sorted(present - set(nets))
 
 
 def channel(cell, exits, line, direction, columns, column_x):
     """One track per net at LINE, stepping away from the row, each reached by Metal2 stubs from its
-    exits and run on Metal3 out to the net's Metal4 columns. Returns the tracks' far edge."""
+    exits and run on Metal3 back to the net's Metal4 columns. Returns the tracks' far edge."""
     nets = track_nets(exits)
     step = TRACK_PITCH if direction == "up" else -TRACK_PITCH
     for index, net in enumerate(nets):
@@ -234,8 +239,8 @@ def channel(cell, exits, line, direction, columns, column_x):
             low, high = sorted((y, track_y))
             rect(cell, METAL2, x - STUB / 2, low - 0.15, x + STUB / 2, high + 0.15)
             square(cell, VIA2, x, track_y, VIA)
-        left = min(x for _, x, _, _ in points) - 0.3
-        right = max(column_x[c] for c in columns[net]) + COLUMN / 2
+        ends = [column_x[c] for c in columns[net]] + [x for _, x, _, _ in points]
+        left, right = min(ends) - 0.3, max(ends) + 0.3
         rect(cell, METAL3, left, track_y - TRACK / 2, right, track_y + TRACK / 2)
         for c in columns[net]:
             square(cell, VIA3, column_x[c], track_y, VIA)
@@ -247,7 +252,8 @@ column_spans = {}
 
 
 def ota_rows(side, outp, outn, vcmfb, tail2=None):
-    """Rows of one OTA below its input pairs, as (items, well). SIDE names its inner nets."""
+    """Rows of one OTA as (items, well): its tail rows, output stack, current sources and cascodes.
+    SIDE names its inner nets."""
     fold_p, fold_n = f"foldp_{side}", f"foldn_{side}"
     source_gate, source_drain = f"sourcegate_{side}", f"sourcedrain_{side}"
     sink_p, sink_n, tail1 = f"sinkp_{side}", f"sinkn_{side}", f"tail1_{side}"
@@ -261,6 +267,10 @@ def ota_rows(side, outp, outn, vcmfb, tail2=None):
     stride = len(tails) // 5
     for k in range(5):
         tails.insert(stride // 2 + k * (stride + 1), ("mos", "n_tail", "VBN", "VSS", source_gate))
+
+    # the replica's 68 tail units in two rows
+    half = len(tails) // 2
+    tail_rows = [(tails[:half], "VSS"), (tails[half:], "VSS")] if tail2 else [(tails, "VSS")]
 
     # output stack: cascodes and CMFB sinks, each pair interleaved ABAB BABA
     def interleave(variant, gate, a, b, units):
@@ -279,12 +289,13 @@ def ota_rows(side, outp, outn, vcmfb, tail2=None):
     cascodes += [("mos", "p_mirror", "VBPC", source_drain, source_gate)]
     cascodes += [("mos", "p_cascode", "VBPC", *pins) for pins in
                  ((fold_n, outn), (fold_p, outp), (fold_n, outn))]
-    return [(tails, "VSS"), (stack_row, "VSS"), (sources, "VDD"), (cascodes, "VDD")]
+    return tail_rows, (stack_row, "VSS"), (sources, "VDD"), (cascodes, "VDD")
 
 
 def input_rows():
     """Eight input devices of two units each in two rows, mirrored about the array's centre, main
-    pair 2 beside replica pair 1 so the VGr gates meet, dummies at both ends."""
+    pair 2 beside replica pair 1 so the VGr gates meet, dummies at both ends; the eight neutralizing
+    devices in a third row."""
     devices = {
         "main1a": ("VGMN", "tail1_main", "foldn_main"),
         "main1b": ("VGMP", "tail1_main", "foldp_main"),
@@ -300,12 +311,26 @@ def input_rows():
     rows = []
     for order in (first, first[::-1][4:] + first[::-1][:4]):
         rows.append(([dummy] + [("mos", "n_input", *devices[name]) for name in order] + [dummy], "VSS"))
+
+    # neutralizing devices, one unit each: the gate of an input device over the opposite folding node,
+    # source and drain both there, in a third row of the same order so each sits in the same column
+    # as its input device's first unit
+    neutral = {
+        "main1a": ("VGMN", "foldp_main"), "main1b": ("VGMP", "foldn_main"),
+        "main2a": ("VGRN", "foldp_main"), "main2b": ("VGRP", "foldn_main"),
+        "replica1a": ("VGRN", "foldp_replica"), "replica1b": ("VGRP", "foldn_replica"),
+        "replica2a": ("VCMI", "foldp_replica"), "replica2b": ("VCMI", "foldn_replica"),
+    }
+    third = [("mos", "n_input", gate, fold, fold) for gate, fold in (neutral[name] for name in first)]
+    rows.append(([dummy] + third + [dummy], "VSS"))
     return rows
 
 
 # COLUMNS
-# One Metal4 column per net at the right of the rows, the virtual grounds first and flanked by VSS.
+# One Metal4 column per net at the left of the rows, VSS first, then the folding nodes and outputs.
+# The virtual grounds have theirs at the right of the input rows, flanked by two more of VSS.
 SHIELDED = ["VGMN", "VGMP", "VGRN", "VGRP", "VCMI"]
+FAST = ["foldp_main", "foldn_main", "OUTMP", "OUTMN", "foldp_replica", "foldn_replica", "OUTRP", "OUTRN"]
 PORTS = ["VDD", "VSS", "VGMP", "VGMN", "VGRP", "VGRN", "VCMI", "OUTMP", "OUTMN", "OUTRP", "OUTRN",
          "VBN", "VBNC", "VBPC", "VCMFBM", "VCMFBR", "TAIL2"]
 
@@ -325,37 +350,41 @@ def main():
     library = devices_library()
     top = gdstk.Cell("ota_core")
 
-    rows = ota_rows("main", "OUTMP", "OUTMN", "VCMFBM")[:2][::-1]
+    # each OTA's outputs and folding nodes in adjacent rows, the inputs between the two OTAs
+    main_tails, main_stack, main_sources, main_cascodes = ota_rows("main", "OUTMP", "OUTMN", "VCMFBM")
+    replica_tails, replica_stack, replica_sources, replica_cascodes = ota_rows(
+        "replica", "OUTRP", "OUTRN", "VCMFBR", tail2="tail2_replica")
+    main_passives = ([("res", "OUTMP", "OUTMN"), ("cap", "sourcegate_main", "VDD")], None)
+    replica_passives = ([("res", "OUTRP", "OUTRN"), ("cap", "sourcegate_replica", "VDD")], None)
+    rows = main_tails + [main_passives, main_stack, main_cascodes, main_sources]
     rows += input_rows()
-    rows += ota_rows("replica", "OUTRP", "OUTRN", "VCMFBR", tail2="tail2_replica")[:2]
-    rows += ota_rows("main", "OUTMP", "OUTMN", "VCMFBM")[2:]
-    rows += ota_rows("replica", "OUTRP", "OUTRN", "VCMFBR", tail2="tail2_replica")[2:]
-    passives = [("cap", "sourcegate_main", "VDD"), ("cap", "sourcegate_replica", "VDD"),
-                ("res", "OUTMP", "OUTMN"), ("res", "OUTRP", "OUTRN")]
-    rows.insert(0, (passives, None))
+    rows += [replica_sources, replica_cascodes, replica_stack, replica_passives] + replica_tails
 
     # place rows bottom up, collecting each channel's exits
-    y, placed, right = 0.0, [], 0.0
+    y, placed = 0.0, []
     for items, well in rows:
         probe = gdstk.Cell("probe")
-        height, exits, width = row(probe, library, 0.0, items, well)
+        height, exits, _ = row(probe, library, 0.0, items, well)
         bottom_nets = track_nets([e for e in exits if e[3] == "down"])
         top_nets = track_nets([e for e in exits if e[3] == "up"])
         y += BOTTOM_CLEAR + (len(bottom_nets) - 1) * TRACK_PITCH + ROW_GAP
         height, exits, width = row(top, library, y, items, well)
-        placed.append((y, height, exits))
-        right = max(right, width)
+        placed.append((y, height, exits, width))
         y += height + TOP_CLEAR + (len(top_nets) - 1) * TRACK_PITCH + ROW_GAP
 
-    nets = sorted({e[0] for _, _, exits in placed for e in exits})
-    order = ["VSS#0"] + SHIELDED + ["VSS#1"] + [n for n in nets if n not in SHIELDED and n != "VSS"]
-    column_x = {name: right + 3.0 + k * COLUMN_PITCH for k, name in enumerate(order)}
+    nets = sorted({e[0] for _, _, exits, _ in placed for e in exits})
+    order = ["VSS"] + FAST + [n for n in nets if n not in FAST + SHIELDED + ["VSS"]]
+    column_x = {name: -3.0 - k * COLUMN_PITCH for k, name in enumerate(order)}
+    inputs_right = max(width for _, _, exits, width in placed if any(e[0] in SHIELDED for e in exits))
+    for k, name in enumerate(["VSS#0"] + SHIELDED + ["VSS#1"]):
+        column_x[name] = inputs_right + 3.0 + k * COLUMN_PITCH
     columns = {net: [net] for net in nets}
-    columns["VSS"] = ["VSS#0", "VSS#1"]
+    shielding = dict(columns, VSS=["VSS", "VSS#0", "VSS#1"])
 
-    for row_y, height, exits in placed:
-        channel(top, [e for e in exits if e[3] == "up"], row_y + height + TOP_CLEAR, "up", columns, column_x)
-        channel(top, [e for e in exits if e[3] == "down"], row_y - BOTTOM_CLEAR, "down", columns, column_x)
+    for row_y, height, exits, _ in placed:
+        used = shielding if any(e[0] in SHIELDED for e in exits) else columns
+        channel(top, [e for e in exits if e[3] == "up"], row_y + height + TOP_CLEAR, "up", used, column_x)
+        channel(top, [e for e in exits if e[3] == "down"], row_y - BOTTOM_CLEAR, "down", used, column_x)
 
     # columns and port labels
     for name, spans in column_spans.items():

@@ -337,3 +337,10 @@ def test_step_size_is_the_median_of_the_steps():
     # 0.35 V is 12.5 % below the median of 0.4 V but within 10 % of the mean of 0.3875 V
     with pytest.raises(measure.MeasurementError):
         measure.gain_error([0.4, 0.4, -0.4, -0.35], [0.0, 0.08, 0.16, 0.08, 0.01], 0.2)
+
+
+def test_repeated_time_stamp_is_read(tmp_path):
+    # equal stamps are kept, only time running backwards fails
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a)\n0 0\n1e-9 0\n1e-9 1\n2e-9 1\n")
+    assert list(measure.read_columns(path)["time"]) == [0.0, 1e-9, 1e-9, 2e-9]

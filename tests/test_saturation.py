@@ -34,7 +34,7 @@ def found_devices(netlist=NETLIST):
     return saturation.devices(subcircuits, "ota_core", "xcore", saturation.CORE_NODES.split())
 
 
-def log(cases=CASES, vdsat=None, vds=None, gain_main=None, gain_replica=None, cm_replica=0.6, skip=None, found=None):
+def log(cases=CASES, vdsat=None, vds=None, gm=None, gain_main=None, gain_replica=None, cm_replica=0.6, skip=None, found=None):
     """An ngspice log with one block per case: every device at Vds = 0.3 V and Vdsat = 0.1 V unless
     the per-case dictionaries give other values, gains of 40 dB, both output common modes at 0.6 V."""
     found = found or found_devices()
@@ -53,7 +53,7 @@ def log(cases=CASES, vdsat=None, vds=None, gain_main=None, gain_replica=None, cm
             values = {
                 "vds": (vds or {}).get(case, [0.3] * len(found))[index],
                 "vdss": (vdsat or {}).get(case, [0.1] * len(found))[index],
-                "gm": 1.6e-3,
+                "gm": (gm or {}).get(case, [1.6e-3] * len(found))[index],
                 "ids": 1e-4,
             }
             for quantity, value in values.items():
@@ -123,6 +123,39 @@ def test_pmos_run_backwards_fails():
     least, path, _, _ = result["worst"]["cm"]
     assert least == pytest.approx(-0.4)
     assert path == "xcore.xmain.xm2"
+
+
+# SHORTED DEVICES
+NEUTRALIZED = NETLIST.replace("xm2 OUTP", "xn1 fold INN fold VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u\nxm2 OUTP")
+
+
+def test_device_with_source_on_drain_is_no_worst_and_no_pair():
+    found = found_devices(NEUTRALIZED)
+    assert [path for path, _, _ in found][2] == "xcore.xmain.xn1"
+    vds = {("cm", 0, 0): [0.3, 0.3, 0.0, 0.3] + [0.3] * 4}
+    gm = {("cm", 0, 0): [1.6e-3, 1.6e-3, 1e-9, 1.6e-3] + [1.6e-3] * 4}
+    result, _ = measure(log(vds=vds, gm=gm, found=found), found)
+    least, path, _, _ = result["worst"]["cm"]
+    assert least == pytest.approx(0.2)
+    assert result["gm_main"] == pytest.approx(1.6e-3)
+
+
+FLAT = """
+.subckt ota_core VDD VSS VGMP VGMN VGRP VGRN VCMI OUTMP OUTMN OUTRP OUTRN VBN VBNC VBPC VCMFBM VCMFBR TAIL2
+Xf0 xmain_fold VGMN xmain_tail VSS sg13_lv_nmos w=1u l=0.13u
+Xf1 xmain_foldb VGMP xmain_tail VSS sg13_lv_nmos w=1u l=0.13u
+Xf2 xmain_fold VBN VDD VDD sg13_lv_pmos w=2u l=0.13u
+Xf3 xreplica_xota_fold VGRN xreplica_xota_tail VSS sg13_lv_nmos w=1u l=0.13u
+Xf4 VDD VBN xreplica_xota_fold VDD sg13_lv_pmos w=2u l=0.13u
+.ends ota_core
+"""
+
+
+def test_supply_is_owned_by_net_prefix_in_a_flat_netlist():
+    found = found_devices(FLAT)
+    assert [saturation.owner(path, nets) for path, _, nets in found] == ["xmain", "xmain", "xmain", "xreplica", "xreplica"]
+    result, _ = measure(log(found=found), found)
+    assert result["supply"] == {"xmain": pytest.approx(1e-4), "xreplica": pytest.approx(1e-4)}
 
 
 # GAINS AND COMMON MODES

@@ -1,6 +1,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from isegain import measure, stage
@@ -399,3 +400,44 @@ def test_replica_common_mode_off_the_main(tmp_path, shift):
 def test_equal_common_modes(tmp_path):
     _, values = run_figures(tmp_path)
     assert values["cm_difference_mv"] == pytest.approx(0, abs=0.01)
+
+
+# SETTLED VALUE, CLOCK PERIOD AND CLEAR EDGES
+def test_settled_value_is_the_median_of_the_wait():
+    # One of the four readings in the wait lies 0.9 % high; their mean would lift the band by 0.23 % and
+    # the settling time by a quarter of a time constant
+    tau = 0.2e-6
+    time = np.linspace(0, 4e-6, 4001)
+    columns = {"vocm": 0.6 * (1 - np.exp(-time / tau))}
+    columns["vocm"][3400] = 0.6 * 1.009
+    window, quiet, later = time[10:2000:10], time[[3100, 3200, 3300, 3400]], time[2000:3401:10]
+    settled = stage.settling(time, columns, ["vocm"], window, 0.0, quiet, later)
+    assert settled == pytest.approx(tau * np.log(100), abs=0.01e-6)
+
+
+def test_clock_pause_leaves_the_period(tmp_path):
+    # CLK stopped for ten cycles before reset release, so the edges lie 4 % further apart on average
+    run = make_stage_run.write_run(tmp_path)
+    edit_column(tmp_path, "v(clk)", lambda time, value: 0.0 if 20 * PERIOD <= time < 30 * PERIOD else value)
+    values = stage.figures(tmp_path)[0]
+    assert values["cal_done_cycles"] == pytest.approx(run.cal_done - 0.25, abs=0.05)
+    assert values["gain_error_pct"] == pytest.approx(0.05, abs=1e-4)
+
+
+def test_clear_held_two_samples_is_one_clear(tmp_path):
+    # CLR also high in the phi1 after the first clear
+    make_stage_run.write_run(tmp_path)
+    edit_column(tmp_path, "v(xdut.clrp)",
+                lambda time, value: make_stage_run.VDD if 186.5 * PERIOD < time < 187 * PERIOD else value)
+    _, _, waits = stage.staircases(stage.Run(tmp_path))
+    assert len(waits) == 2
+    values = stage.figures(tmp_path)[0]
+    assert values["gain_error_pct"] == pytest.approx(0.05, abs=1e-4)
+    assert values["precal_error_pct"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_clear_in_the_last_sample_is_passed_over(tmp_path):
+    # the last sample of a 240-cycle run
+    _, values = run_figures(tmp_path, clears=[186, 212, 239])
+    assert values["gain_error_pct"] == pytest.approx(0.05, abs=1e-4)
+    assert values["precal_error_pct"] == pytest.approx(1.0, abs=1e-4)

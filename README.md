@@ -30,7 +30,7 @@ SystemVerilog, run inside ngspice through d_cosim on Icarus in the whole-stage t
 |---|---|---|
 | ota_main | spice/ota_main.sp | folded cascode with two equal NMOS input pairs, output stack near weak inversion with a linear load across the outputs |
 | ota_replica | spice/ota_replica.sp | the same OTA with pair 2 at VCMI and its tail at code 16 |
-| ota_core | spice/ota_core.sp | both OTAs, the block to be drawn |
+| ota_core | spice/ota_core.sp | both OTAs, drawn by layout/ota_core.py (241 x 349 um, 84,142 um2) and simulated from its extraction |
 | sc_network | spice/sc_network.sp | C1, C2, transmission-gate switches, calibration input mux, differential CLR, reset presets, tie |
 | sc_load | spice/sc_load.sp | the next integrator's input branch, as the replica's dummy load |
 | sc_cmfb | spice/sc_cmfb.sp | switched-capacitor common-mode feedback, one per OTA |
@@ -103,19 +103,23 @@ On a fresh machine with the kit under $PDK_ROOT, ngspice, Icarus Verilog and sig
 
 ```
 make sim      # the whole stage at typical as transistors, calibration included, 300 cycles
-make test     # pytest, then signoff run signoff/isegain.toml
+make test     # draws and extracts the core, pytest, then signoff run signoff/ota_core.toml and signoff/isegain.toml
 ```
 
 `make sim CORNER=ss_1v08_m40` runs another corner, and `make sim-BENCH CORNER=X` runs any one bench of
 signoff/isegain.toml at one corner. `make code-sweep CORNER=X` runs the stage at forced trim codes side by side
 (CAL_EN low, TRIM_OVR from reset, one staircase; ISEGAIN_CODES and ISEGAIN_JOBS set the codes and how many run
 at once, one thread each) and records the signed gain error against the code in doc/code_sweep/;
-`make code-sweep-plot` draws doc/code_sweep.png from those records. `.ci/run` installs what the project uses
+`make code-sweep-plot` draws doc/code_sweep.png from those records. `make core` draws the core into
+build/layout/ota_core.gds, extracts it with `signoff extract` and merges the extraction's fingers into
+build/extracted/ota_core_merged.spice, which every bench that holds the core simulates; `make core-plot`
+redraws doc/ota_core.png. `.ci/run` installs what the project uses
 into a local virtual environment and runs `make test`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace (`signoff help`). CI runs
+`signoff run signoff/ota_core.toml` (DRC, LVS and the phase margin of the drawn core) and
 `signoff run signoff/isegain.toml` whole. Only a run that ends in SIGNOFF PASS is signed off. Until then,
 every row that is not met and every part not built yet stands in signoff/pending with its reason, and CI
 prints that list.

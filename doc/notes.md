@@ -273,9 +273,10 @@ carry the integrator's slow drift with the output level (about 260 uV per volt a
   schematic only, since the bias block has no layout. The bench now carries a copy of the bias mirrors
   (benches/ota_core_loop.sp). That copy repeats spice/bias.sp and leaves out its power-down switches, so
   the bench's bias differs from the stage's. This is still to be resolved.
-- **LVS refuses the cparasitic wire loads** inside ota_main, so they were taken out of the schematic. The
-  stage and every bench now simulate ota_main without its wire-load estimates while the schematic is still
-  what they simulate. They must come back until the core's layout key lands.
+- **LVS refuses the cparasitic wire loads** inside ota_main, so they were taken out of the schematic. For a
+  while the benches simulated ota_main without any wire load. The models configuration now gives ota_core
+  its layout, so every bench that holds the core simulates its extraction, and the schematic of ota_main
+  keeps no estimate.
 - **The first DRC found 136 errors.** Half of a 9.865 um finger put shapes off the grid, and gate and drain
   stubs stood 0.12 um apart on Metal2 at the narrow dummy units. The drain strap centre is snapped to 5 nm,
   and the stubs keep a minimum distance. DRC then read 0 errors (signoff run signoff/ota_core.toml).
@@ -283,8 +284,30 @@ carry the integrator's slow drift with the output level (about 260 uV per volt a
   folding node and 155 to 190 fF on each output, against 10 and 5 fF. Most of it is long parallel Metal3
   tracks out to the columns at the right edge. The extracted unity-gain frequency is 20 to 40 % below the
   schematic's (ota_core_loop at the four corners), and 120 MHz at ss_1v08_85 falls short of the 0.86 ns
-  settling budget. Doubling the track pitches recovered about 15 % of it at 38 % more area. Shorter
-  tracks, with columns beside each OTA, are the fix still to be drawn.
-- **LVS fails after the neutralizing devices were added to ota_main.** The layout has 21 NMOS against 29 in
-  the schematic. The eight neutralizing devices are not drawn yet.
+  settling budget. Doubling the track pitches recovered about 15 % of it at 38 % more area. The columns
+  now stand at the left end of the rows, the load resistors share rows with their OTA's capacitor, the
+  replica's tail row is split in two, and the folding nodes and outputs take the tracks nearest each row.
+  The wiring on the folding nodes fell from about 310 to 170 fF and on the outputs from about 130 to 57 fF
+  (sums of the extracted wiring capacitors of each net), and the area from 145,714 to 84,142 um2. About
+  100 fF of each folding node lies inside the kit's device cells (source and drain strips beside the
+  folding node, mostly to VDD in the current sources), which routing cannot reach.
+- **LVS failed after the neutralizing devices were added to ota_main.** The layout had 21 NMOS against 29
+  in the schematic. The eight devices are now drawn in a third row of the input array, each below its
+  input device's first unit, and LVS matches (signoff run signoff/ota_core.toml).
+- **Magic's extraction has one transistor a finger,** 1285 devices where the schematic has 47. A stage run
+  spends nearly all its time in the PSP evaluations, so that netlist would have made every stage run
+  several times slower. layout/merge_fingers.py merges the fingers of one size that share all four nets
+  into one device of ng fingers, keeps every wiring capacitor, and gives each device its source on the
+  rail side as the schematic does. signoff takes that netlist as the project's own extraction, which must
+  match the schematic and hold Magic's capacitance.
+- **The saturation bench read the shorted dummies as its worst device** (-116 mV at tt_1v20_27) once the
+  flat extraction was simulated, and it would have taken a neutralizing device as a pair-1 device for the
+  gm figure. Devices with source and drain on one node carry no current, so both picks now pass them over
+  (tests/test_saturation.py).
+- **The planted fault on VBP lost its target** when VBP left the OTA's ports, and a fault in ota_main's
+  schematic no longer reaches a simulation once the core is extracted. The fault now draws the VBPC
+  resistor in the bias block at half its length, which lifts the cascode gates and takes the current
+  sources out of saturation (input_cm_saturation reads -22 to -70 mV at the four corners, ota_sat with the
+  patch applied by hand). At a tenth of the length the outputs no longer reached their levels and the
+  bench stopped on it, which fails the row too but shows no figure.
 
