@@ -2,6 +2,10 @@
 .param period=25n edge=50p release=1 first=24
 .param decision={6*period}
 
+* The transient operating point at ss_1v08_m40, with the bias in power-down and the wide input switches of
+* four networks, converges only with tighter absolute tolerances.
+.option abstol=1e-11 vntol=1e-5
+
 * SUPPLY AND REFERENCE
 vvdd vdd 0 {vdd}
 vvss vss 0 0

@@ -61,41 +61,46 @@ SystemVerilog, run inside ngspice through d_cosim on Icarus in the whole-stage t
 
 ## Results
 
-All figures are from the schematic (no block is drawn or extracted yet). They come from the CI run of commit
-5912700 (`.ci/run` on a clean clone, 2026-12-24, SIGNOFF OPEN), the same as `signoff run
-signoff/isegain.toml` printed on that netlist before it. Limits are the specification's, or the
-plan's block budgets where marked.
+ota_core is drawn and every bench that holds it simulates its extraction; every other block is simulated from
+its schematic with estimated wire loads. signoff labels such rows "schematic", since not every block is drawn.
+The figures come from the CI run of commit bafc1b8 (`.ci/run` on a clean clone, 2026-12-24), unless a row
+names another run. That run ended in SIGNOFF FAIL only because the read-out bench found no operating point
+at ss_1v08_m40; its tolerances were tightened since, and the read-out rows below come from `signoff sim` runs of
+that bench. Limits are the specification's, or the plan's block budgets where marked.
 
-| figure (schematic) | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_85 | limit | status |
+| figure (ota_core extracted) | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_85 | limit | status |
 |---|---|---|---|---|---|---|
-| gain error after calibration (stage), % | 0.0755 | 0.254 | 0.226 | 0.091 | 0.15 (0.08 at tt) | met at tt and ff, not met at the slow corners |
-| calibration code / CAL_FAIL (stage) | 17 / 0 | 10 / 0 | 13 / 0 | 17 / 0 | | |
-| gain error at code 16 (stage, TRIM_OVR), % | 0.100 | 0.142 | 0.126 | 0.062 | printed alongside | |
-| spread of the level-pair errors (stage), % | 0.065 | 0.158 | 0.154 | 0.077 | 0.05 (plan) | not met |
+| gain error after calibration (stage), % | 0.051 | 0.231 | 0.217 | 0.083 | 0.15 (0.08 at tt) | met at tt and ff, not met at the slow corners |
+| calibration code / CAL_FAIL (stage) | 17 / 0 | 9 / 0 | 13 / 0 | 17 / 0 | | |
+| gain error at code 16 (stage, before calibration), % | 0.034 | 0.103 | 0.117 | 0.054 | printed alongside | |
+| spread of the level-pair errors (stage), % | 0.060 | 0.167 | 0.210 | 0.071 | 0.05 (plan) | not met |
 | cycles to CAL_DONE (stage) | 172.3 | 172.3 | 172.3 | 172.3 | 200 | met |
-| bias settling to 1 %, us (stage) | 1.19 | 1.44 | 1.39 | 0.87 | 2.0 | met |
-| CMFB settling to 1 %, us (stage) | 0.59 | 1.09 | 1.07 | 0.57 | 2.0 | met |
-| power while integrating, mW (stage) | 3.12 | 2.57 | 2.58 | 3.69 | 5.2 at tt | met |
-| gain error at 60 MHz (stage60), % | 0.189 | | | | 0.3 (stretch) | met, code 12 |
-| gain error on three mismatch samples at tt (stage), % | 0.147, 0.036, 0.273 | | | | 0.15 | not met on sample 3 (code 29) |
-| phase margin main / replica, deg (loop) | 79.7 / 78.3 | 87.1 / 85.8 | 84.2 / 83.2 | 77.2 / 75.8 | 55 | met |
-| common-mode phase margin main / replica, deg (loop) | 105.6 / 105.3 | 108.1 / 107.7 | 106.7 / 106.0 | 107.0 / 106.5 | 55 | met |
+| bias settling to 1 %, us (stage) | 1.29 | 1.52 | 1.49 | 0.97 | 2.0 | met |
+| CMFB settling to 1 %, us (stage) | 0.62 | 1.02 | 1.07 | 0.59 | 2.0 | met |
+| power while integrating, mW (stage) | 3.15 | 2.59 | 2.60 | 3.72 | 5.2 at tt | met |
+| gain error at 60 MHz (stage60), % | 0.323 | | | | 0.3 (stretch) | not met, code 9 |
+| gain error on three mismatch samples at tt (stage), % | 0.046, 0.475, 0.396 | | | | 0.15 | not met on samples 2 and 3 (codes 0 and 2) |
+| phase margin main / replica, deg (loop) | 75.5 / 74.6 | 82.4 / 81.7 | 78.9 / 78.2 | 73.6 / 73.1 | 55 | met |
+| common-mode phase margin main / replica, deg (loop) | 106.2 / 106.0 | 107.8 / 107.4 | 107.1 / 106.5 | 107.8 / 107.5 | 55 | met |
 | A1 / A3, dB (loop) | 40.8 / 40.9 | 42.3 / 42.4 | 39.2 / 39.2 | 39.8 / 39.8 | 36 to 46 (plan) | met |
 | least Vds - Vdsat at VCMI +-20 mV, mV (ota_sat) | 29.1 | 50.5 | 18.1 | 4.5 | 0 | met |
 | least Vds - Vdsat over +-0.2 V of output per side, mV (ota_sat) | 23.6 | 39.0 | 0.4 | 0.9 | 0 (plan) | met |
 | fall of the main OTA's gain over that swing, % (ota_sat) | 6.5 | 8.0 | 12.9 | 6.0 | printed | |
 | pair-1 gm, mS (ota_sat) | 2.26 | 2.56 | 1.99 | 2.07 | 1.5 at ss_1v08_85 (plan) | met |
 | preamplifier input noise, uV rms (preamp_noise, .noise estimate) | 93.4 | 76.0 | 119.2 | 117.3 | 60 | not met |
-| wrong decisions of five after +-40 mV at auto-zero (preamp_range) | 3 | 4 | 3 | 0 | 0 (plan) | not met |
-| read-out threshold on three mismatch samples, uV (preamp_threshold) | +25, below -30, +25 | | | | +-15 (plan) | not met |
-| C1 path in phi1 / phi2, worst over +-0.2 V, Ohm (switches) | | 2336 / 1204 | 1103 / 876 | | 1500 at ss (plan) | not met at ss_1v08_m40 |
+| wrong decisions of five after +-40 mV at auto-zero (preamp_range, signoff sim) | 3 | 4 | 3 | 0 | 0 (plan) | not met |
+| read-out threshold on three mismatch samples, uV (preamp_threshold, signoff sim) | +25, below -30 (printed -35), +25 | | | | +-15 (plan) | not met |
+| C1 path in phi1 / phi2, worst over +-0.2 V, Ohm (switches) | | 1394 / 1204 | 819 / 876 | | 1500 at ss (plan) | met |
 | trim DAC at code 0 / 31, I0 (trim_dac) | 0.755 / 1.244 | 0.755 / 1.244 | 0.755 / 1.243 | 0.756 / 1.243 | 0.75 / 1.25 nominal | met, monotonic on 10 samples |
 | non-overlap gaps, ns (clock_phases) | 0.32 to 0.37 | 0.32 to 0.39 | 0.47 to 0.54 | 0.31 to 0.36 | 0.3 to 0.6 (plan) | met |
+| phase margin of the drawn core alone, deg (ota_core_loop, signoff/ota_core.toml) | 74.2 | 81.3 | 78.2 | 72.4 | 55 | met, DRC and LVS clean |
 
-The open rows, with their reasons, are in signoff/pending. At tt_1v20_27 calibration finds code 17 while the
-staircase's mean error nulls near code 18.7, and at the slow corners it lands about four codes below the null;
-doc/notes.md has the attempts. The model, the calibration sweep over 40 seeds, the forced-code sweeps of the
-four corners, the drawn core and the logic's flow are not built or run yet.
+The drawn core measures 241 by 349 um (84,142 um2, doc/ota_core.png). The open rows, with their reasons, are
+in signoff/pending. Calibration finds code 17 at tt_1v20_27 and ff_1v32_85, but at the slow corners it lands
+three to seven codes below 16 although code 16 reads less, and on two of the three mismatch samples the latch
+decides against its held input and the search runs to the lowest codes; doc/notes.md has the attempts. The
+model, the calibration sweep over 40 seeds, the forced-code sweeps of the four corners and the logic's flow
+are not built or run yet.
 
 ## Commands
 
@@ -127,20 +132,20 @@ prints that list.
 ## CPU time
 
 CPU time of one run of each bench on this machine (8 cores, one ngspice thread a run, the `user` time of
-`time signoff sim` with up to eight other runs beside it), 2026-12-24:
+`time signoff sim` or the CPU time of the ngspice process, with up to eight other runs beside it), 2026-12-24:
 
 | bench | CPU time a run | runs in CI |
 |---|---|---|
-| stage (244 cycles, about 690 MOS) | 40 min (tt_1v20_27, first-cut OTAs), 42 to 46 min in CI (present OTAs) | 7 (four corners and three seeds) |
-| stage60 (244 cycles) | 43 min in CI | 1 |
-| forced-code stage run of make code-sweep (126 cycles) | 23 min | none |
+| stage (244 cycles, about 690 MOS, core extracted) | about 45 min in the CI run of bafc1b8 | 7 (four corners and three seeds) |
+| stage60 (244 cycles) | about 43 min in CI | 1 |
+| forced-code stage run of make code-sweep (126 cycles) | 23 min (schematic core) | none |
 | clock_phases (three duty cycles) | 5 min | 4 |
 | preamp_range (five decisions) | 8 min | 4 |
 | preamp_threshold (six decisions) | 9 min | 3 |
 | loop, ota_sat, bias_settle, trim_dac (ten samples), switches, preamp_noise together | about 1 min | 4 |
+| make core and signoff run signoff/ota_core.toml (DRC, LVS, four loop runs, one fault) | about 1 min | 1 |
 
-A stage run is 0.9 of the first landing's 45 CPU-minutes measured here, against the plan's budget of 0.45,
-and the CI run adds up to about 9.4 such runs against 4.4 (signoff/pending, ci_budget). The stage
-runs go side by side on 8 cores, so the CI wall time is about one stage run plus the read-out benches. The
-CI run of commit 5912700 on a clean clone took 3461 s (57.7 minutes, 424 CPU-minutes with pytest), SIGNOFF
-OPEN.
+A stage run is about the first landing's 45 CPU-minutes measured here, against the plan's budget of 0.45 of
+it, and the CI run adds up to about ten such runs against 4.4 (signoff/pending, ci_budget). The stage runs go
+side by side on 8 cores, so the CI wall time is about one stage run plus the read-out benches. The CI run of
+commit bafc1b8 on a clean clone took 3929 s (65.5 minutes, 446 CPU-minutes with pytest).

@@ -202,6 +202,12 @@ of the cycle's end moves, and the latch has decided before the next stage's swit
 - **The hold's charge landed partly through the stage-2 auto-zero switch.** With the hold 0.12 ns after the
   release, the held step at stage 2's input was 1.63 mV in the auto-zero cycle and 1.73 mV in the strobe cycle
   at 40 mV of offset. Two more inverters before HOLD give 0.22 ns.
+- **The read-out bench found no operating point at ss_1v08_m40** once the C1 input PMOS grew to 84 um
+  (CI run of bafc1b8: gmin and source stepping failed, then "timestep too small" at the first point). The
+  bench keeps the bias in power-down at the start, with four networks' wide switches on weakly held nodes.
+  With the old 24 um PMOS in the same netlist the operating point converged, and with abstol = 1e-11 and
+  vntol = 1e-5 source stepping completes with the 84 um switches, so the read-out body now sets those
+  tolerances. The stage bench converged at every corner without them.
 
 ## Gain error after calibration at tt_1v20_27
 
@@ -300,6 +306,15 @@ carry the integrator's slow drift with the output level (about 260 uV per volt a
   into one device of ng fingers, keeps every wiring capacitor, and gives each device its source on the
   rail side as the schematic does. signoff takes that netlist as the project's own extraction, which must
   match the schematic and hold Magic's capacitance.
+- **At ss_1v08_85 the gain error follows the core's wiring.** The stage bench on the extracted core read
+  0.390 % (code 10, mean +0.275 %, code 16 0.195 %) with the first routing, whose settling time constant
+  was 1.27 ns (loop), and 0.217 % (code 13, mean +0.109 %, code 16 0.117 %) with the shorter wiring at
+  1.07 ns, against 0.184 % (code 12) on the schematic at 0.97 ns (signoff sim, one run each). At
+  tt_1v20_27 the first routing read 0.034 % (code 17, spread 0.048 %). The folding nodes' extra
+  capacitance lowers the OTA's second pole, and the slow corner is where the residual that calibration
+  holds already parts most from the staircase's null. The cross-coupling of the virtual grounds in the
+  extraction (at most 4.6 fF, and 3.7 fF between the main and replica virtual grounds on one side only)
+  is too small to explain it: 3.7 fF on the replica's virtual ground moves the gain by about 0.005 %.
 - **The saturation bench read the shorted dummies as its worst device** (-116 mV at tt_1v20_27) once the
   flat extraction was simulated, and it would have taken a neutralizing device as a pair-1 device for the
   gm figure. Devices with source and drain on one node carry no current, so both picks now pass them over
