@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_1v20_27
 CONFIG := signoff/isegain.toml
 
-.PHONY: all rtl gmid plots sim sim60 code-sweep code-sweep-plot crossings cal-sweep core core-plot model test clean
+.PHONY: all rtl gmid plots sim sim60 code-sweep code-sweep-plot crossings cal-sweep core core-plot model flow datasheet-plots test clean
 
 all: rtl
 
@@ -61,10 +61,45 @@ core:
 core-plot: core
 	$(PYTHON) layout/plot_core.py build/layout/ota_core.gds doc/ota_core.png
 
-# NOT BUILT YET
-cal-sweep model:
-	@echo "make $@: not built yet; see the rows model and model_cal in signoff/pending" >&2
-	@exit 1
+# MODEL
+# Fits the model at one corner and runs its long records: the gain error at every forced code, the
+# frequency response, the 5 mV ramp, the tie under 3-sigma offsets and the wait after a clear, recorded in
+# doc/model/.
+MODEL_RUN := build/model_runs/spec/model_runs/$(CORNER)
+model: core
+	signoff sim sweeps/model.toml model_runs --corner $(CORNER) --samples 0 --out build/model_runs
+	mkdir -p doc/model
+	{ echo "# written by make model CORNER=$(CORNER) on $$(date -u +%F), model fitted on the schematic blocks with ota_core extracted"; \
+	  cat $(MODEL_RUN)/response.csv; } > doc/model/response_$(CORNER).csv
+	{ echo "# written by make model CORNER=$(CORNER) on $$(date -u +%F), model fitted on the schematic blocks with ota_core extracted"; \
+	  cat $(MODEL_RUN)/codes.csv; } > doc/model/codes_$(CORNER).csv
+	{ echo "Written by make model CORNER=$(CORNER) on $$(date -u +%F)."; echo; cat $(MODEL_RUN)/ramp_tie.md; } \
+	  > doc/model/ramp_tie_$(CORNER).md
+	$(PYTHON) -m isegain.plot_datasheet response --table doc/model/response_$(CORNER).csv --out doc/model_response.png
+
+# CALIBRATION SWEEP
+# The stage with its calibration on fixed-seed mismatch samples at tt_1v20_27, CAL_JOBS runs at once, one
+# thread each, recorded in doc/cal_sweep.md. About 45 CPU-minutes a sample with the core extracted.
+CAL_SAMPLES ?= 40
+CAL_JOBS ?= 4
+cal-sweep: rtl core
+	signoff sim $(CONFIG) stage --corner tt_1v20_27 --samples $(CAL_SAMPLES) -j $(CAL_JOBS) --out build/cal_sweep
+	$(PYTHON) -m isegain.cal_sweep build/cal_sweep/spec/stage \
+	  --command "make cal-sweep CAL_SAMPLES=$(CAL_SAMPLES) CAL_JOBS=$(CAL_JOBS)" --out doc/cal_sweep.md
+
+# LOGIC FLOW
+flow:
+	$(PYTHON) -m isegain.flow
+
+# DATASHEET CURVES
+datasheet-plots:
+	$(PYTHON) -m isegain.plot_datasheet levels --from-table --table doc/datasheet/levels.csv --out doc/datasheet_levels.png
+	mkdir -p doc/datasheet
+	{ echo "# written by make datasheet-plots from doc/model/codes_*.csv, the records of make model"; \
+	  awk '/^#/ || /^corner,/ { next } { print }' doc/model/codes_*.csv | sed '1i corner,code,signed_pct,worst_pct,mean_pct'; } \
+	  > doc/datasheet/codes.csv
+	$(PYTHON) -m isegain.plot_datasheet codes --table doc/datasheet/codes.csv --out doc/datasheet_codes.png
+	$(PYTHON) -m isegain.plot_datasheet seeds --table doc/datasheet/seeds.csv --out doc/datasheet_seeds.png
 
 # TESTS
 test: rtl core

@@ -63,7 +63,9 @@ project covers it now.
        110 uV rms against about 60 uV per trim step.
      - moderate
      - Budget of 80 uV rms per decision with both OTAs, seeded noise in the model, majority of three.
-     - preamp_noise bench (the preamplifier's part); the model is not built yet
+     - preamp_noise bench (the preamplifier's part); model_cal draws the decision noise from
+       preamp_noise's output noise and the OTAs' noise at each seed (about 190 uV rms at the latch
+       input at tt_1v20_27, doc/model.md)
    * - 7
      - CI time: seven stage runs and four at 60 MHz came to about 225 CPU-minutes, and faults on
        stage rows rerun them at every corner.
@@ -81,7 +83,8 @@ project covers it now.
      - The null condition counted (1 + alpha) twice.
      - minor
      - A3/A1 = 1/(1 - e'), with e' = 1/(beta' A1).
-     - the model is not built yet
+     - model unit test at A = 100 (tests/test_model.py: error below 1/50 of the plain integrator's),
+       and the model bench prints the ideal figures, 1.186 % uncompensated against 0.0141 %
    * - 10
      - Five bits of 1.6 % reach -25.6 % to +24.0 %, not +-25 %.
      - minor
@@ -91,20 +94,24 @@ project covers it now.
      - The tie's residual is 84 mV at 3 sigma with C1/4, not 30 mV.
      - minor
      - Figure corrected; Ctie to be set from a long model run.
-     - the model is not built yet
+     - make model's 2000-cycle run with 3-sigma offsets at Ctie of 0, 25, 50 and 100 fF
+       (doc/model.md, Tie under 3-sigma offsets): 50 fF keeps the replica at 171 mV
    * - 23
      - The tie compared outputs from different samples (main before the transfer, replica after),
        so on a slow ramp the replica lagged a full step and calibration nulled A3/A1 about 5 % high.
      - serious
      - The tie holds Vo - Vo' of one instant: in phi1 it sits between the main and replica outputs,
        in phi2 between VCMI and the replica virtual ground in the restoring sense.
-     - sc_network (tie branch); the 5 mV ramp in the model is not built yet
+     - sc_network (tie branch); make model's 5 mV ramp across +-0.4 V: the replica stays within
+       14.8 mV of the main with the tie and lags by 45.2 mV without it (doc/model.md, Ramp)
    * - 24
      - No configuration required the extracted core, DRC or LVS, so a wrong layout could pass every
        row.
      - serious
      - A configuration of kind analog for ota_core and the stage on its extracted netlist.
-     - not built yet, listed in signoff/pending; every gain figure is marked as schematic
+     - signoff/ota_core.toml (DRC, LVS and the drawn core's phase margin); every bench that holds the
+       core simulates its merged extraction, and the gain figures are marked as schematic since the
+       other blocks are not drawn
    * - 25
      - CLR held high from reset until CAL_DONE shorted the virtual ground at both the auto-zero and the
        strobe, so the search ended on noise at any code without a failure flag.
@@ -205,7 +212,8 @@ The netlists and benches were read. A second reading of the revised plan added f
        did not add up.
      - serious
      - budget in units of the first stage run on the same machine; the model-moving fault on model_cal
-     - not built yet, listed in signoff/pending
+     - the model-moving fault (tests/faults/trim_dac_fixed_gate.patch) is aimed at model_cal; the
+       budget is not met yet, listed in signoff/pending (ci_budget)
    * - 21
      - The replica works at its own output level, off the main's by the tie residual, so a gain
        difference between the stacks costs first order, and the end pairs lie outside calibration's span.
@@ -220,5 +228,7 @@ The netlists and benches were read. A second reading of the revised plan added f
      - moderate
      - wait three time constants, or less where the model shows under 0.01 % of effect
      - four transfers of wait in the stage bench, which at tt_1v20_27 on the nominal netlist leave every
-       level pair within 0.002 % of the run without a wait; the model run that sizes the wait is not
-       built yet, listed in signoff/pending
+       level pair within 0.002 % of the run without a wait; make model's runs after waits of 1, 2, 4
+       and 60 transfers with 3-sigma offsets read 0.0558, 0.0577, 0.0614 and 0.1411 % (doc/model.md,
+       Wait after a clear): four move the figure by 0.006 % from one, and a longer wait lets the offset
+       carry the output to where the gain falls

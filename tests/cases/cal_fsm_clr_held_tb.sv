@@ -25,6 +25,14 @@ module cal_fsm_clr_held_tb;
 
   always #12.5 clk = ~clk;
 
+  // Each output alone and bit by bit, since in Icarus 13 $isunknown of a concatenation can read 1 on known
+  // bits, depending on the code around it.
+  function automatic bit known(input logic [4:0] value);
+    for (int index = 0; index < 5; index++)
+      if (value[index] !== 1'b0 && value[index] !== 1'b1) return 1'b0;
+    return 1'b1;
+  endfunction
+
   initial begin
     repeat (3) @(posedge clk);
     #3 rst_n = 1'b1;
@@ -33,7 +41,8 @@ module cal_fsm_clr_held_tb;
 
   always @(posedge clk) begin
     cycle <= cycle + 1;
-    if (rst_n && $isunknown({dac_code, trim, cal_done, cal_fail, clr_en, az_en, stb_en, cal_sel, cal_pol}))
+    if (rst_n && !(known(dac_code) && known(trim) && known(cal_done) && known(cal_fail) && known(clr_en)
+                   && known(az_en) && known(stb_en) && known(cal_sel) && known(cal_pol)))
       unknown <= unknown + 1;
     if (cal_sel && clr_en) clears_in_search <= clears_in_search + 1;
     if (stb_en) strobes <= strobes + 1;

@@ -104,7 +104,8 @@ are not built or run yet.
 
 ## Commands
 
-On a fresh machine with the kit under $PDK_ROOT, ngspice, Icarus Verilog and signoff:
+On a fresh machine with the kit under $PDK_ROOT, ngspice, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with
+its flow scripts, Yosys and signoff:
 
 ```
 make sim      # the whole stage at typical as transistors, calibration included, 300 cycles
@@ -118,8 +119,19 @@ at once, one thread each) and records the signed gain error against the code in 
 `make code-sweep-plot` draws doc/code_sweep.png from those records. `make core` draws the core into
 build/layout/ota_core.gds, extracts it with `signoff extract` and merges the extraction's fingers into
 build/extracted/ota_core_merged.spice, which every bench that holds the core simulates; `make core-plot`
-redraws doc/ota_core.png. `.ci/run` installs what the project uses
-into a local virtual environment and runs `make test`.
+redraws doc/ota_core.png.
+
+The real-number model (model/isegain_model.sv, doc/model.md) is fitted at each corner from block benches
+of the circuit. `make model CORNER=X` fits it and runs its long records, the gain error at every forced code,
+the frequency response against the ideal integrator, the 5 mV ramp, the tie under 3-sigma offsets and the
+wait after a clear, into doc/model/ and doc/model_response.png. `make cal-sweep` runs the stage with its
+calibration on fixed-seed mismatch samples on transistors (CAL_SAMPLES, 40 by default, CAL_JOBS at once,
+one thread each) and records codes, errors and failures in doc/cal_sweep.md. `make flow` takes cal_fsm
+through the kit's stock OpenROAD flow (OpenROAD, Yosys and KLayout, with the flow in FLOW_HOME) and prints
+its violations and slacks. `make datasheet-plots` redraws the datasheet's curves from their tables in
+doc/datasheet/ and doc/model/.
+
+`.ci/run` installs what the project uses into a local virtual environment and runs `make test`.
 
 ## Sign-off
 

@@ -326,3 +326,36 @@ carry the integrator's slow drift with the output level (about 260 uV per volt a
   patch applied by hand). At a tenth of the length the outputs no longer reached their levels and the
   bench stopped on it, which fails the row too but shows no figure.
 
+## Model
+
+- **The block deck found a second operating point.** The servo that holds each OTA's output at a level drove
+  the virtual grounds without limit, and Newton settled on a solution with the gates beyond the rails and the
+  output at its other end. The servo's drive is limited to +-0.1 V, which every level needs less than.
+- **The trim currents took two thirds of the fit.** A DC sweep of a second DAC beside the whole core re-solved
+  the core at every code, 2 s a code and 128 s for both tables at tt_1v20_27. The DAC now has its own deck
+  on the bias block, with TAIL2 held at its operating point from the block deck, and takes 6 s.
+- **Icarus matched no parameter name in a case statement on a string.** The model's set() is an if-else
+  chain instead.
+- **The first record held unknown logic.** RST_N started low, so the logic's asynchronous reset saw no edge
+  before the first clock. The model's testbench now starts it high and pulls it low at time zero.
+- **The 83-times figure did not show on the staircase.** With ideal OTAs of gain 100 the staircase reads
+  1.09 % and 0.011 %, 99 times apart, because its pairs also cancel part of the integrator's leak. The
+  figure of (1 + alpha)/A against its square is that of one transfer from rest, so the model bench prints
+  that transfer's error (1.186 % and 0.0141 %, 84 times apart).
+- **A longer wait after a clear made the error worse.** With 3-sigma offsets, 60 zero-input transfers left
+  the open integrator at 0.33 V before the staircase, and the error went from 0.061 % (four transfers) to
+  0.141 % (make model at tt_1v20_27). The stage keeps four transfers.
+
+## Logic
+
+- **The CLR-held test could not be trusted to count unknown outputs.** In Icarus 13, $isunknown of a
+  concatenation read 1 on fully known bits in a small test. In tests/cases/cal_fsm_clr_held_tb.sv the same call
+  counted no unknown cycle on the clean RTL, but once a $display of that call was added it counted every cycle,
+  so its result depends on the code around it. The test and the self-checking bench now take each output alone
+  and compare it bit by bit with 0 and 1. The test then counts the cycles in which it forces CAL_POL to x or one
+  bit of TRIM to z, and reads 0 on the clean RTL.
+- **The model does not see CAL_POL in the second clear cycle.** A copy of cal_fsm with CAL_POL low in that
+  cycle passed every search of the self-checking bench: the strobe then follows one positive and one negative
+  step instead of two negative ones, and with the model's default gains, which do not change with the output
+  level, the difference from the auto-zero sample keeps its sign at every code. The bench now checks CLR,
+  auto-zero, strobe and polarity in each of the six cycles of every decision.

@@ -1,0 +1,118 @@
+# Real-number model
+
+The model (model/isegain_model.sv) follows both integrators one clock cycle at a time. It carries the
+charge on each virtual ground and solves each phase's charge balance with the OTA relations below, and it
+clocks the chip's own cal_fsm (rtl/cal_fsm.sv, not a copy) on the falling CLK edge.
+
+## Equations
+
+Quantities are differential and capacitances are per side.
+
+- Each OTA's input follows its output through the gain's fall over the swing, 1/A(Vo) as a cubic in Vo.
+  The replica's virtual ground is v1' = Vos' - integral of 1/A1 from 0 to Vo'.
+- The main's is v1 = Vos - integral of 1/A2 from 0 to Vo - (A3/A2) v1', with
+  A3/A2 = (A3/A2 at code 16) (I(code)/I(16))^k. I(code) is the DAC's pair-2 tail current, read outside and
+  inside the search (half a step lower there), and k comes from A3 at codes 0, 16 and 31.
+- In phi2, C1 transfers its sample onto C2 + Cp. In the replica, Ctie adds the Vo' - Vo that it took in
+  phi1. The main's dummy tie loads its virtual ground with Ctie at VCMI.
+- A transfer settles with the replica's pole (tau'), and the main with its own pole (tau) plus the cascade
+  term that the replica's step drives through pair 2. The transfer lasts T/2 less 1 ns of gaps and edges.
+- In phi1, C2 + Cp hold the charge, and the read-out's hold takes the main virtual ground. At auto-zero it
+  stores that value, and at the strobe the latch decides on the difference, with seeded Gaussian noise. A
+  decision of 1 means under-compensated, so the code goes up.
+
+## Fit
+
+isegain/model_fit.py runs four decks on the netlist that signoff prepares for the corner or sample:
+
+| deck | gives |
+|---|---|
+| block deck: ota_core, bias, trim_dac at the pair-2 tail, both sc_networks frozen in phi2, cal_preamp's first pair on the main virtual ground, CMFB as its steady state | A1, A2, A3 at nine output levels (-0.4 to +0.4 V) and at codes 0, 16 and 31, offsets, C1, C2, Ctie as simulated, the virtual grounds' total capacitance at 10 MHz (so Cp), VCAL |
+| DAC deck: bias and trim_dac with TAIL2 held at its operating point | the tail current of every code, outside and inside the search |
+| loop (benches/loop.sp) | the settling constants tau and tau' from each loop's crossover |
+| preamp_noise (benches/preamp_noise.sp, model_cal only) | the read-out's noise per decision (.noise estimate), to which kT/(C2 + Cp) of the OTAs is added |
+
+A mismatch sample reads three output levels in place of nine. Mismatch moves the offsets and the trim
+currents, and hardly the gain's curvature.
+
+## Benches
+
+| bench | what it does | rows |
+|---|---|---|
+| model | fits the model at the corner, calibrates it without noise, runs it at that code with one staircase, then runs the stage on transistors at the same forced code (CAL_EN low, TRIM_OVR from reset, 126 cycles) and prints diff_pp, the largest difference of the level-pair errors | model_agreement at every corner |
+| model_cal | on each of 40 fixed-seed mismatch samples at tt_1v20_27, fits the model on that sample's blocks, calibrates it with that sample's seed for the decision noise and prints the gain error of the calibrated staircase, the code, CAL_FAIL and the error at code 16 | gain_error_seeds |
+| fsm | the self-checking testbench of cal_fsm around the model, and the reset test | fsm_failures, fsm_unknown_outputs |
+
+The model bench also prints the figure of ideal OTAs: with A1 = A2 = A3 = 100 and alpha = 0.2, one
+transfer from rest reads 1.186 % of gain error without pair 2 and 0.0141 % with it, 84 times less. The
+staircase's level pairs read 1.09 % and 0.011 % for the same OTAs, because pairing an up step with a down
+step between the same levels also cancels part of the leak of a finite-gain integrator.
+
+The read-out's threshold is zero in the model, and the offset of the latch and the charge of the hold
+switches are not drawn on the samples. The read-out's own rows (preamp_threshold_low and
+preamp_threshold_high) measure them on transistors.
+
+## Long runs
+
+`make model CORNER=X` fits the model at one corner and runs the records below into doc/model/. The
+figures here are from `make model CORNER=tt_1v20_27` (code 17 from the model's calibration).
+
+### Frequency response
+
+![Magnitude and phase error against the ideal integrator](model_response.png)
+
+Against the ideal alpha z^-1 / (1 - z^-1), offsets left out, a 4000-cycle coherent sine at each frequency:
+
+| frequency | uncompensated | compensated |
+|---|---|---|
+| 0.1 MHz | -0.208 dB, +8.93 deg | +0.006 dB, +0.66 deg |
+| 1.0 MHz | -0.120 dB, +0.90 deg | -0.000 dB, +0.05 deg |
+| 10 MHz | -0.117 dB, +0.06 deg | +0.000 dB, +0.00 deg |
+
+Near the unity-gain frequency (fs alpha / 2 pi, 1.27 MHz) compensation takes the magnitude error from
+0.12 dB to below 0.004 dB and the phase error from 0.6 to 0.01 to 0.05 degrees. The phase lead at low
+frequencies is the leak of the finite-gain integrator, which compensation reduces by about 50 times.
+
+### Ramp (model_ramp)
+
+The output ramps in 5 mV steps from 0 to +0.4 V, down to -0.4 V and back, offsets left out. With the tie
+(Ctie = 50 fF) the replica stays within 14.8 mV of the main over the whole ramp, and without it the
+difference grows to 45.2 mV. The remaining difference is the replica's own leak per transfer, about
+Vo (1 + alpha)/A1, which the tie pulls back by Ctie/C2 a transfer. It follows the output level and does
+not build up along the ramp, so the replica shows no lag from one transfer to the next.
+
+### Tie under 3-sigma offsets (model_tie)
+
+2000 zero-input transfers with the replica's offset 21 mV (3 sigma of the pair's offset difference, sigma
+near 7 mV) from the main's, the output fed back to the input as the filter's loop closes round the
+integrator:
+
+| Ctie | Vo' - Vo | replica output |
+|---|---|---|
+| none | 1648 mV | 1648 mV |
+| 25 fF | 328 mV | 308 mV |
+| 50 fF | 195 mV | 171 mV |
+| 100 fF | 121 mV | 91 mV |
+
+Without the tie the replica integrates the offset off its swing. Ctie stays at 50 fF (C1/4). It holds the
+replica at 171 mV, inside the +-0.4 V differential swing, and 100 fF would double the tie's load on the
+replica's virtual ground for 80 mV less. The difference is (C1 + Ctie)/Ctie times the replica's virtual ground offset
+plus C1/Ctie times the input that the loop feeds back, so the residual is about twice the plan's
+(C1/Ctie) dVos of 84 mV.
+
+### Wait after a clear
+
+The stage bench waits four zero-input transfers after each clear before its staircase. With 3-sigma
+offsets of opposite sign in the two OTAs (10.5 mV each), the model reads:
+
+| zero-input transfers | gain error, worst | mean |
+|---|---|---|
+| 1 | 0.0558 % | +0.0072 % |
+| 2 | 0.0577 % | +0.0074 % |
+| 4 | 0.0614 % | +0.0079 % |
+| 60 (three tie time constants) | 0.1411 % | +0.0563 % |
+
+A longer wait does not help, because the open integrator keeps integrating its offset through the wait.
+After 60 transfers its output sits at 0.33 V, and the staircase then runs up to 0.73 V, beyond the
+levels that the fit reads, where the gain falls. Four transfers move the figure by 0.006 % from one transfer, within the 0.01 % that the wait must
+meet, so the stage keeps four.
