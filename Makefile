@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_1v20_27
 CONFIG := signoff/isegain.toml
 
-.PHONY: all rtl gmid plots sim sim60 code-sweep code-sweep-plot crossings cal-sweep core core-plot model flow datasheet-plots test clean
+.PHONY: all rtl gmid plots sim sim60 code-sweep code-sweep-plot crossings cal-sweep core core-plot model model-cal flow datasheet-plots test clean
 
 all: rtl
 
@@ -76,6 +76,16 @@ model: core
 	{ echo "Written by make model CORNER=$(CORNER) on $$(date -u +%F)."; echo; cat $(MODEL_RUN)/ramp_tie.md; } \
 	  > doc/model/ramp_tie_$(CORNER).md
 	$(PYTHON) -m isegain.plot_datasheet response --table doc/model/response_$(CORNER).csv --out doc/model_response.png
+
+# MODEL CALIBRATION OVER SEEDS
+# The model's calibration bench over its 40 fixed seeds at tt_1v20_27, MODEL_CAL_JOBS seeds at once, recorded
+# in doc/model/model_cal.md and in the table of the seeds curve, doc/datasheet/seeds.csv.
+MODEL_CAL_JOBS ?= 6
+model-cal: rtl core
+	signoff sim $(CONFIG) model_cal --samples 40 -j $(MODEL_CAL_JOBS) --out build/model_cal
+	mkdir -p doc/datasheet
+	$(PYTHON) -m isegain.cal_sweep build/model_cal/spec/model_cal \
+	  --command "make model-cal MODEL_CAL_JOBS=$(MODEL_CAL_JOBS)" --out doc/model/model_cal.md --table doc/datasheet/seeds.csv
 
 # CALIBRATION SWEEP
 # The stage with its calibration on fixed-seed mismatch samples at tt_1v20_27, CAL_JOBS runs at once, one

@@ -162,8 +162,8 @@ def calibrate(folder, name, parameters, precal_code=16, vvp=None):
 # IDEAL OTAS
 def ideal(gain=100.0, alpha=0.2, pair2=1.0):
     """Every gain at gain, pair 2 at pair2 times pair 1, no parasitics and full settling."""
-    values = {"vcal": 1.0, "c1": alpha * 1e-12, "c2": 1e-12, "cp": 0.0, "ctie": 0.0,
-              "c1_replica": alpha * 1e-12, "c2_replica": 1e-12, "cp_replica": 0.0, "ctie_replica": 0.0,
+    values = {"vcal": 1.0, "c1": alpha * 1e-12, "c2": 1e-12, "cp": 0.0, "ctie": 0.0, "cplate": 0.0,
+              "c1_replica": alpha * 1e-12, "c2_replica": 1e-12, "cp_replica": 0.0, "ctie_replica": 0.0, "cplate_replica": 0.0,
               "a3_exponent": 1.0, "offset_main": 0.0, "offset_replica": 0.0,
               "tau_main": 1e-12, "tau_replica": 1e-12, "transfer": PERIOD / 2, "threshold": 0.0, "noise": 0.0}
     for index in range(4):

@@ -39,15 +39,11 @@ def stdcells():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
-def code_lines(code, search, vdd):
-    return [f"alter vbit{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(5)] + [f"alter vsearch dc={int(search) * vdd}"]
-
-
-# BLOCK DECK
-def block_deck(header, netlist, vdd, levels=LEVELS_MV):
-    """Both OTAs held at output levels by a DC servo, with the trim DAC, both networks and the read-out's input."""
-    lines = [
-        "integrator model figures: gains, offsets, capacitors and trim currents",
+def biased_deck(title, header, netlist):
+    """A deck's first lines: its title, the corner's header, the kit's cells and the netlist, the supply, the
+    10 uA reference and the bias block enabled."""
+    return [
+        title,
         f".include {header}",
         f".include {stdcells()}",
         f".include {netlist}",
@@ -58,6 +54,18 @@ def block_deck(header, netlist, vdd, levels=LEVELS_MV):
         "xenb enb high vdd 0 sg13g2_inv_1",
         "xen en enb vdd 0 sg13g2_inv_1",
         "xbias vdd 0 iref en enb vbn vbnc vbp vbpc vbcm vcmi vcm vcalp vcaln bias",
+    ]
+
+
+def code_lines(code, search, vdd):
+    return [f"alter vbit{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(5)] + [f"alter vsearch dc={int(search) * vdd}"]
+
+
+# BLOCK DECK
+def block_deck(header, netlist, vdd, levels=LEVELS_MV):
+    """Both OTAs held at output levels by a DC servo, with the trim DAC, both networks and the read-out's input."""
+    lines = [
+        *biased_deck("integrator model figures: gains, offsets, capacitors and trim currents", header, netlist),
         "xcore vdd 0 vgmp vgmn vgrp vgrn vcmi omp omn orp orn vbn vbnc vbpc vcmfbm vcmfbr tail2 ota_core",
         "vtail tail2 dactail dc 0",
         "xdac vdd 0 dactail vbn bit0 bit1 bit2 bit3 bit4 search trim_dac",
@@ -92,7 +100,7 @@ def block_deck(header, netlist, vdd, levels=LEVELS_MV):
         "op",
         "echo case capacitors",
         *(f"print @c.{path}.c1[capacitance]" for path in CAPACITORS.values()),
-        "print v(vcalp) v(vcaln)",
+        "print v(vcalp) v(vcaln) v(vcm) v(vcmi)",
     ]
 
     def gains(label):
@@ -132,17 +140,7 @@ def block_deck(header, netlist, vdd, levels=LEVELS_MV):
 def dac_deck(header, netlist, vdd, tail_voltage):
     """The trim DAC alone on the bias block, its output held where the pair-2 tail sits, at every code."""
     lines = [
-        "integrator model figures: trim currents",
-        f".include {header}",
-        f".include {stdcells()}",
-        f".include {netlist}",
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref 10u",
-        "rref vdd iref 100meg",
-        "vhigh high 0 {vdd}",
-        "xenb enb high vdd 0 sg13g2_inv_1",
-        "xen en enb vdd 0 sg13g2_inv_1",
-        "xbias vdd 0 iref en enb vbn vbnc vbp vbpc vbcm vcmi vcm vcalp vcaln bias",
+        *biased_deck("integrator model figures: trim currents", header, netlist),
         f"vtail tail 0 dc {tail_voltage:.9g}",
         "xdac vdd 0 tail vbn bit0 bit1 bit2 bit3 bit4 search trim_dac",
         *(f"vbit{bit} bit{bit} 0 dc 0" for bit in range(5)),
@@ -155,6 +153,71 @@ def dac_deck(header, netlist, vdd, tail_voltage):
             lines += [*code_lines(code, search, vdd), "op", "print i(vtail)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# SAMPLED PLATE CHARGE
+# The replica's tie plate that joins its virtual ground in phi2 samples the replica's output in phi1, so
+# its switches' junctions and channel charge carry a charge that follows the output level into the
+# virtual ground every transfer; C2 alone, with no switch on its plates, carries none. A network of each
+# copy runs on the stage's own phases with its virtual grounds held at VCMI and its outputs at a level,
+# and the charge that one period leaves in the virtual grounds is read at three levels. The main copy's
+# tie plates sit at VCMI, as in the stage.
+PLATE_LEVELS_MV = (-400, 0, 400)
+PLATE_PERIODS = 4
+
+
+def plate_deck(header, netlist, vdd, period, references):
+    """references: VCALP, VCALN, VCM and VCMI from the block deck, held by sources. With the bias block in
+    the deck, Newton found operating points with VCM below ground at some output levels."""
+    lines = [
+        "integrator model figures: charge that the output level leaves in the virtual grounds a period",
+        f".include {header}",
+        f".include {stdcells()}",
+        f".include {netlist}",
+        "vdd vdd 0 {vdd}",
+        *(f"v{name} {name} 0 dc {value:.9g}" for name, value in references.items()),
+        f"vclk clk 0 pulse(0 {{vdd}} {period / 2:g} 50p 50p {period / 2 - 50e-12:g} {period:g})",
+        "xclk vdd 0 clk 0 0 0 0 0 p1 p1b p1e p1eb p2 p2b p2e p2eb sin sinb scp scpb scn scnb clrp clrpb az2 az3 stb rdb"
+        " clock_phases",
+        "vrst rst 0 dc 0",
+        "vrstb rstb 0 dc {vdd}",
+        # Outputs at VCM plus or minus half the level, every virtual ground held at VCMI through an ammeter.
+        "eout outx 0 vcm 0 1",
+        "vlevelp outp outx dc 0",
+        "vleveln outx outn dc 0",
+        *(f"e{node} {node}x 0 vcmi 0 1\nvq{node} {node}x {node} dc 0" for node in ("gmp", "gmn", "grp", "grn")),
+        "xnetm vdd 0 vcm vcm vcalp vcaln vcm vcmi gmp gmn outp outn vcmi vcmi vcmi vcmi"
+        " p1 p1b p1e p1eb p2 p2b p2e p2eb sin sinb scp scpb scn scnb clrp clrpb rst rstb sc_network",
+        "xnetr vdd 0 vcm vcm vcalp vcaln vcm vcmi grp grn outp outn outp outn outp outn"
+        " p1 p1b p1e p1eb p2 p2b p2e p2eb sin sinb scp scpb scn scnb clrp clrpb rst rstb sc_network",
+        ".control",
+    ]
+    start, stop = (PLATE_PERIODS - 1) * period, PLATE_PERIODS * period
+    for level in PLATE_LEVELS_MV:
+        lines += [f"alter vlevelp dc={level / 2000:g}", f"alter vleveln dc={level / 2000:g}",
+                  f"tran 20p {stop:g} 0 50p",
+                  f"echo case plate {level}"]
+        lines += [f"meas tran q{node} integ i(vq{node}) from={start:g} to={stop:g}" for node in ("gmp", "gmn", "grp", "grn")]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_plates(log):
+    """Parasitic capacitance of each copy that samples the output level in phi1 and gives it to the
+    virtual ground in phi2: minus the slope of the differential charge a period against the level."""
+    charges = {}
+    for level in PLATE_LEVELS_MV:
+        part = re.search(rf"(?ms)^case plate {level}\s*$(.*?)(?=^case |\Z)", log)
+        if not part:
+            raise MeasurementError(f"the plate deck printed no case plate {level}")
+        found = {name: float(value) for name, value in re.findall(rf"(?m)^(q\w+)\s*=\s*({NUMBER})", part.group(1))}
+        if set(found) != {"qgmp", "qgmn", "qgrp", "qgrn"}:
+            raise MeasurementError(f"the plate deck printed {sorted(found)} at level {level}")
+        charges[level] = (found["qgmp"] - found["qgmn"], found["qgrp"] - found["qgrn"])
+    levels = np.array(PLATE_LEVELS_MV) / 1000
+    main = -np.polyfit(levels, [charges[level][0] for level in PLATE_LEVELS_MV], 1)[0]
+    replica = -np.polyfit(levels, [charges[level][1] for level in PLATE_LEVELS_MV], 1)[0]
+    return main, replica
 
 
 def read_dac(log):
@@ -172,7 +235,11 @@ def read_dac(log):
 
 # With the bench's 1 GOhm shunts, Newton met NaN in its first step on mismatch samples 7 and 28 at
 # tt_1v20_27 (model_cal), and the KLU solver converged there; tau moved by under 0.001 ns on sample 7.
+# On samples 18 and 39 KLU ended at the false operating point that the bench stops on, and the default
+# sparse solver converged. The loop bench runs with KLU and, where that fails, once more with the default
+# solver; the bench's own operating-point check judges both runs.
 LOOP_OPTIONS = (".option klu",)
+LOOP_FALLBACK = ()
 
 
 def bench_deck(header, netlist, bench, options=()):
@@ -180,6 +247,17 @@ def bench_deck(header, netlist, bench, options=()):
     text = (Path("benches") / bench).read_text().splitlines()
     return "\n".join([text[0], f".include {header}", f".include {stdcells()}", f".include {netlist}", *options,
                       *text[1:]]) + "\n"
+
+
+def simulate_loop(folder, header, netlist):
+    """The loop bench with KLU, and with the default solver where the KLU run fails."""
+    try:
+        return simulate(folder, "model_loop", bench_deck(header, netlist, "loop.sp", LOOP_OPTIONS))
+    except MeasurementError as first:
+        try:
+            return simulate(folder, "model_loop_sparse", bench_deck(header, netlist, "loop.sp", LOOP_FALLBACK))
+        except MeasurementError as second:
+            raise MeasurementError(f"{first}; with the default solver: {second}") from None
 
 
 def simulate(folder, name, deck):
@@ -258,7 +336,8 @@ def read_blocks(log, levels_mv=LEVELS_MV):
     table = dict(found)
     capacitors = {name: pick(table["capacitors"], f"@c.{path}.c1[capacitance]", "capacitors")
                   for name, path in CAPACITORS.items()}
-    vcal = pick(table["capacitors"], "v(vcalp)", "capacitors") - pick(table["capacitors"], "v(vcaln)", "capacitors")
+    references = {name: pick(table["capacitors"], f"v({name})", "capacitors") for name in ("vcalp", "vcaln", "vcm", "vcmi")}
+    vcal = references["vcalp"] - references["vcaln"]
     levels = [gain_case(table[f"level {level}"], f"level {level}") for level in levels_mv]
     codes = {code: gain_case(table[f"code {code}"], f"code {code}") for code in RATIO_CODES}
     loads = {}
@@ -270,7 +349,8 @@ def read_blocks(log, levels_mv=LEVELS_MV):
             raise MeasurementError(f"the load case of the {side} virtual ground is incomplete")
         # The drive puts +0.5 on one side, so a side's capacitance is its current over 2 pi f times 0.5.
         loads[side] = abs(current[0]) / (2 * math.pi * FREQUENCY * abs(drive[0]) / 2)
-    return {"capacitors": capacitors, "vcal": vcal, "levels": levels, "codes": codes, "loads": loads}
+    return {"capacitors": capacitors, "vcal": vcal, "references": references, "levels": levels, "codes": codes,
+            "loads": loads}
 
 
 # FIT
@@ -298,8 +378,10 @@ def parameters(blocks, loop_log, period, levels_mv=LEVELS_MV):
     c2, c2_replica = (c2p + c2n) / 2, (c2rp + c2rn) / 2
     ctie, ctie_replica = (cap["tiep"] + cap["tien"]) / 2, (cap["tierp"] + cap["tiern"]) / 2
     c1, c1_replica = alpha * c2, alpha_replica * c2_replica
-    cp = blocks["loads"]["main"] - c1 - c2 - ctie
-    cp_replica = blocks["loads"]["replica"] - c1_replica - c2_replica - ctie_replica
+    # The phi2 load of each virtual ground holds the switched plates, which leave it in phi1.
+    cplate, cplate_replica = blocks["plates"]
+    cp = blocks["loads"]["main"] - c1 - c2 - ctie - cplate
+    cp_replica = blocks["loads"]["replica"] - c1_replica - c2_replica - ctie_replica - cplate_replica
     if cp < 0 or cp_replica < 0:
         raise MeasurementError(f"a virtual ground reads less than its capacitors ({cp * 1e15:.1f}, {cp_replica * 1e15:.1f} fF)")
 
@@ -324,8 +406,9 @@ def parameters(blocks, loop_log, period, levels_mv=LEVELS_MV):
 
     # Transfer phase: half a period less both non-overlap gaps and the edges, about 0.5 ns each
     values = {
-        "vcal": blocks["vcal"], "c1": c1, "c2": c2, "cp": cp, "ctie": ctie,
+        "vcal": blocks["vcal"], "c1": c1, "c2": c2, "cp": cp, "ctie": ctie, "cplate": cplate,
         "c1_replica": c1_replica, "c2_replica": c2_replica, "cp_replica": cp_replica, "ctie_replica": ctie_replica,
+        "cplate_replica": cplate_replica,
         "a3_exponent": exponent, "offset_main": offset_main, "offset_replica": offset_replica,
         "tau_main": logged(loop_log, "tau_main_ns") * 1e-9, "tau_replica": logged(loop_log, "tau_replica_ns") * 1e-9,
         "transfer": period / 2 - 1e-9,
@@ -351,16 +434,22 @@ def decision_noise(noise_log, values, temperature):
 
 def fit(folder, header, netlist, vdd, period, with_noise=False, levels_mv=LEVELS_MV):
     """Runs the block deck, the loop bench and, for decision noise, the read-out noise bench side by side."""
-    jobs = {"blocks": block_deck(header, netlist, vdd, levels_mv), "loop": bench_deck(header, netlist, "loop.sp", LOOP_OPTIONS)}
+    jobs = {"blocks": (simulate, folder, "model_blocks", block_deck(header, netlist, vdd, levels_mv)),
+            "loop": (simulate_loop, folder, header, netlist)}
     if with_noise:
-        jobs["noise"] = bench_deck(header, netlist, "preamp_noise.sp")
+        jobs["noise"] = (simulate, folder, "model_noise", bench_deck(header, netlist, "preamp_noise.sp"))
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = {name: pool.submit(simulate, folder, f"model_{name}", deck) for name, deck in jobs.items()}
+        futures = {name: pool.submit(*job) for name, job in jobs.items()}
         logs = {name: future.result() for name, future in futures.items()}
     blocks = read_blocks(logs["blocks"], levels_mv)
     tail_voltage = blocks["levels"][levels_mv.index(0)]["tail_voltage"]
-    logs["dac"] = simulate(folder, "model_dac", dac_deck(header, netlist, vdd, tail_voltage))
+    # The DAC and plate decks take the block deck's tail voltage and references.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        dac = pool.submit(simulate, folder, "model_dac", dac_deck(header, netlist, vdd, tail_voltage))
+        plates = pool.submit(simulate, folder, "model_plates", plate_deck(header, netlist, vdd, period, blocks["references"]))
+        logs["dac"], logs["plates"] = dac.result(), plates.result()
     blocks["dac"] = read_dac(logs["dac"])
+    blocks["plates"] = read_plates(logs["plates"])
     values = parameters(blocks, logs["loop"], period, levels_mv)
     return values, blocks, logs
 

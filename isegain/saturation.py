@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .model_fit import biased_deck
+
 CELL = "ota_core"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 OFFSETS_MV = (0, 20, -20)
@@ -97,19 +99,8 @@ def devices(subcircuits, name, path, nets):
 
 
 def deck(header, netlist, probes):
-    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     lines = [
-        "saturation margins and output swing of the OTA core",
-        f".include {header}",
-        f".include {stdcells}",
-        f".include {netlist}",
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref 10u",
-        "rref vdd iref 100meg",
-        "vhigh high 0 {vdd}",
-        "xenb enb high vdd 0 sg13g2_inv_1",
-        "xen en enb vdd 0 sg13g2_inv_1",
-        "xbias vdd 0 iref en enb vbn vbnc vbp vbpc vbcm vcmi vcm vcalp vcaln bias",
+        *biased_deck("saturation margins and output swing of the OTA core", header, netlist),
         f"xcore {CORE_NODES} {CELL}",
         # The trim DAC at code 16 is stood in for by 62.5 tail units.
         "xdac1 tail2 vbn 0 0 sg13_lv_nmos w=62u l=1u ng=62 ad=11.78p as=12.08p pd=85.56u ps=88.16u",

@@ -25,10 +25,12 @@ module isegain_model (
   // PARAMETERS
   // Differential quantities throughout. Capacitances are per side, gains are 1/A against the
   // differential output level as a cubic, and the DAC table is the pair-2 tail current over its
-  // value at code 16 outside the search.
+  // value at code 16 outside the search. cplate is the parasitic of the switched plates that sample the
+  // output in phi1 and join the virtual ground in phi2 (the replica's tie plate), cp the rest of the
+  // virtual ground's load, which stays on it in both phases.
   real vcal;
-  real c1, c2, cp, ctie;
-  real c1_replica, c2_replica, cp_replica, ctie_replica;
+  real c1, c2, cp, ctie, cplate;
+  real c1_replica, c2_replica, cp_replica, ctie_replica, cplate_replica;
   real inverse_a1[4], inverse_a2[4], inverse_a3[4];
   real a3_exponent;
   real dac_run[32], dac_search[32];
@@ -43,10 +45,12 @@ module isegain_model (
     c2 = 1e-12;
     cp = 0.0;
     ctie = 0.0;
+    cplate = 0.0;
     c1_replica = 200e-15;
     c2_replica = 1e-12;
     cp_replica = 0.0;
     ctie_replica = 0.0;
+    cplate_replica = 0.0;
     for (int index = 0; index < 4; index++) begin
       inverse_a1[index] = 0.0;
       inverse_a2[index] = 0.0;
@@ -77,10 +81,12 @@ module isegain_model (
     else if (name == "c2") c2 = value;
     else if (name == "cp") cp = value;
     else if (name == "ctie") ctie = value;
+    else if (name == "cplate") cplate = value;
     else if (name == "c1_replica") c1_replica = value;
     else if (name == "c2_replica") c2_replica = value;
     else if (name == "cp_replica") cp_replica = value;
     else if (name == "ctie_replica") ctie_replica = value;
+    else if (name == "cplate_replica") cplate_replica = value;
     else if (name == "a3_exponent") a3_exponent = value;
     else if (name == "offset_main") offset_main = value;
     else if (name == "offset_replica") offset_replica = value;
@@ -252,23 +258,26 @@ module isegain_model (
     real total_replica, total_main, start_replica, start_main, settled_replica, settled_main;
     real level_replica, level_main, step_replica, ratio, end_replica, end_main;
     if (rst_n) begin
-      total_replica = -c1_replica * sample + ctie_replica * tie_sample + charge_replica;
-      start_replica = (total_replica + c2_replica * vout_replica) / (c1_replica + ctie_replica + c2_replica + cp_replica);
-      level_replica = replica_level(total_replica, c1_replica + ctie_replica + c2_replica + cp_replica, vout_replica);
+      // The plates that sampled the output in phi1 bring cplate times its level into the virtual ground.
+      total_replica = -c1_replica * sample + ctie_replica * tie_sample + cplate_replica * vout_replica + charge_replica;
+      start_replica = (total_replica + c2_replica * vout_replica)
+                      / (c1_replica + ctie_replica + cplate_replica + c2_replica + cp_replica);
+      level_replica = replica_level(total_replica, c1_replica + ctie_replica + cplate_replica + c2_replica + cp_replica,
+                                    vout_replica);
       settled_replica = replica_ground(level_replica);
       step_replica = start_replica - settled_replica;
       end_replica = settled_replica + step_replica * $exp(-transfer / tau_replica);
-      charge_replica = total_replica - (c1_replica + ctie_replica) * end_replica;
+      charge_replica = total_replica - (c1_replica + ctie_replica + cplate_replica) * end_replica;
 
       // The main network's dummy tie joins its virtual ground in phi2 with both plates at VCMI.
-      total_main = -c1 * sample + charge_main;
-      start_main = (total_main + c2 * vout) / (c1 + ctie + c2 + cp);
-      level_main = main_level(total_main, c1 + ctie + c2 + cp, settled_replica, vout, code, search);
+      total_main = -c1 * sample + cplate * vout + charge_main;
+      start_main = (total_main + c2 * vout) / (c1 + ctie + cplate + c2 + cp);
+      level_main = main_level(total_main, c1 + ctie + cplate + c2 + cp, settled_replica, vout, code, search);
       settled_main = main_ground(level_main, settled_replica, code, search);
       ratio = pair_ratio(level_main, code, search);
       end_main = settled_main + (start_main - settled_main + ratio * step_replica) * $exp(-transfer / tau_main)
                  - ratio * step_replica * ($exp(-transfer / tau_replica) + cascade(transfer));
-      charge_main = total_main - (c1 + ctie) * end_main;
+      charge_main = total_main - (c1 + ctie + cplate) * end_main;
     end
   end
 

@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from isegain import model
+from isegain import model, model_fit
 from isegain.measure import GainError, MeasurementError
 
 ALPHA = 0.2
@@ -121,3 +123,31 @@ def test_transfer_error_needs_a_start_from_rest():
     records = {"vin": np.array([0.0, 0.4, 0.4]), "vout": np.array([0.0, 0.01, 0.0892])}
     with pytest.raises(MeasurementError):
         model.transfer_error(records, ALPHA)
+
+
+# SAMPLED PLATES
+CASES = Path(__file__).parent / "cases"
+
+
+def test_plate_capacitance_is_minus_the_charge_slope():
+    # The replica's differential charge falls by 16 fC over 0.8 V: 20 fF; the main's does not move.
+    main, replica = model_fit.read_plates((CASES / "model_plates.log").read_text())
+    assert main == pytest.approx(0.0, abs=1e-18)
+    assert replica == pytest.approx(20e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["model_plates_truncated.log", "model_plates_garbled.log"])
+def test_plate_log_without_every_charge_fails(name):
+    with pytest.raises(MeasurementError):
+        model_fit.read_plates((CASES / name).read_text())
+
+
+def test_replica_plate_leaks_its_share_of_the_level(tmp_path, vvp):
+    # With ideal OTAs and no tie, the plate takes cplate/C2 of the replica's level each transfer.
+    parameters = dict(model.ideal(1e6, ALPHA), cplate_replica=20e-15)
+    records = model.run(tmp_path, "plate", parameters, model.schedule(False), vvp)
+    start = next(index for index in range(1, records["vin"].size)
+                 if records["vin"][index] != 0 and records["vin"][index - 1] == 0)
+    main, replica = records["vout"], records["vout_replica"]
+    assert replica[start + 1] == pytest.approx(main[start + 1], rel=1e-4)
+    assert replica[start + 2] - main[start + 2] == pytest.approx(-0.02 * replica[start + 1], rel=1e-2)

@@ -82,16 +82,16 @@ Every row of the specification's limits is listed. The transistor figures are fr
 | pm_cm_replica | ≥ 55 | deg | all four | 106.0 | 107.4 | 106.5 | 107.5 | loop, schematic with core extracted | CI run of bafc1b8 |
 | input_cm_saturation | ≥ 0 | mV | all four | 29.1 | 50.5 | 18.1 | 4.5 | ota_sat, schematic with core extracted | CI run of bafc1b8 |
 | preamp_noise | ≤ 60 | uV rms | all four | **93.4** | **76.0** | **119.2** | **117.3** | preamp_noise, schematic, .noise estimate | CI run of bafc1b8 |
-| gain_error_seeds | ≤ 0.15 | % | tt_1v20_27, 40 seeds | to be filled from the CI run | - | - | - | model_cal, model | to be filled from the CI run |
+| gain_error_seeds | ≤ 0.15 | % | tt_1v20_27, 40 seeds | 0.112 (worst, seed 32) | - | - | - | model_cal, model fitted on the schematic blocks with the core extracted | make model-cal, 2026-12-25 (doc/model/model_cal.md) |
 | model_agreement | ≤ 0.05 | pp | all four | to be filled from the CI run | to be filled from the CI run | to be filled from the CI run | to be filled from the CI run | model against stage, schematic with core extracted, at one forced code | to be filled from the CI run |
-| fsm_failures | ≤ 0 | | tt_1v20_27 | to be filled from the CI run | - | - | - | fsm, RTL around the model | to be filled from the CI run |
-| fsm_unknown_outputs | ≤ 0 | | tt_1v20_27 | to be filled from the CI run | - | - | - | fsm, RTL in Icarus | to be filled from the CI run |
-| flow_violations | ≤ 0 | | tt_1v20_27 | to be filled from the CI run | - | - | - | flow, routed logic | to be filled from the CI run |
-| flow_derate | ≥ 5 | % | tt_1v20_27 | to be filled from the CI run | - | - | - | flow, routed logic | to be filled from the CI run |
-| flow_setup_slack_slow | ≥ 0 | ns | tt_1v20_27 | to be filled from the CI run | - | - | - | flow, routed logic | to be filled from the CI run |
-| flow_hold_slack_slow | ≥ 0 | ns | tt_1v20_27 | to be filled from the CI run | - | - | - | flow, routed logic | to be filled from the CI run |
-| flow_setup_slack_fast | ≥ 0 | ns | tt_1v20_27 | to be filled from the CI run | - | - | - | flow, routed logic | to be filled from the CI run |
-| flow_hold_slack_fast | ≥ 0 | ns | tt_1v20_27 | to be filled from the CI run | - | - | - | flow, routed logic | to be filled from the CI run |
+| fsm_failures | ≤ 0 | | tt_1v20_27 | 0 | - | - | - | fsm, RTL around the model | signoff sim of fsm, 2026-12-25 |
+| fsm_unknown_outputs | ≤ 0 | | tt_1v20_27 | 0 | - | - | - | fsm, RTL in Icarus | signoff sim of fsm, 2026-12-25 |
+| flow_violations | ≤ 0 | | tt_1v20_27 | 0 | - | - | - | flow, routed logic | signoff sim of flow, 2026-12-25 |
+| flow_derate | ≥ 5 | % | tt_1v20_27 | 5 | - | - | - | flow, routed logic | signoff sim of flow, 2026-12-25 |
+| flow_setup_slack_slow | ≥ 0 | ns | tt_1v20_27 | 6.479 | - | - | - | flow, routed logic | signoff sim of flow, 2026-12-25 |
+| flow_hold_slack_slow | ≥ 0 | ns | tt_1v20_27 | 0.387 | - | - | - | flow, routed logic | signoff sim of flow, 2026-12-25 |
+| flow_setup_slack_fast | ≥ 0 | ns | tt_1v20_27 | 7.228 | - | - | - | flow, routed logic | signoff sim of flow, 2026-12-25 |
+| flow_hold_slack_fast | ≥ 0 | ns | tt_1v20_27 | 0.133 | - | - | - | flow, routed logic | signoff sim of flow, 2026-12-25 |
 | gain_error_60mhz (stretch) | ≤ 0.3 | % | tt_1v20_27 | **0.323** | - | - | - | stage60, schematic with core extracted | CI run of b8e1d17 |
 | gain_error_tight (stretch) | ≤ 0.1 | % | all four | 0.051 | **0.231** | **0.217** | 0.083 | stage, schematic with core extracted | CI run of bafc1b8 |
 | pm_main_core (drawn core) | ≥ 55 | deg | all four | 74.2 | 81.3 | 78.2 | 72.4 | ota_core_loop, extracted core alone | CI run of bafc1b8 |

@@ -15,6 +15,10 @@ Quantities are differential and capacitances are per side.
   inside the search (half a step lower there), and k comes from A3 at codes 0, 16 and 31.
 - In phi2, C1 transfers its sample onto C2 + Cp. In the replica, Ctie adds the Vo' - Vo that it took in
   phi1. The main's dummy tie loads its virtual ground with Ctie at VCMI.
+- The replica's tie plate that joins its virtual ground in phi2 sampled Vo' in phi1, so its switches'
+  junctions and channel charge (Cplate) bring Cplate Vo' into the virtual ground each transfer: the
+  replica leaks Cplate/C2 of its level a transfer, which the tie holds back. The main's switched plates
+  sample VCMI, so its Cplate is about zero. Cp is the rest of each virtual ground's load, which stays on it.
 - A transfer settles with the replica's pole (tau'), and the main with its own pole (tau) plus the cascade
   term that the replica's step drives through pair 2. The transfer lasts T/2 less 1 ns of gaps and edges.
 - In phi1, C2 + Cp hold the charge, and the read-out's hold takes the main virtual ground. At auto-zero it
@@ -23,13 +27,14 @@ Quantities are differential and capacitances are per side.
 
 ## Fit
 
-isegain/model_fit.py runs four decks on the netlist that signoff prepares for the corner or sample:
+isegain/model_fit.py runs five decks on the netlist that signoff prepares for the corner or sample:
 
 | deck | gives |
 |---|---|
 | block deck: ota_core, bias, trim_dac at the pair-2 tail, both sc_networks frozen in phi2, cal_preamp's first pair on the main virtual ground, CMFB as its steady state | A1, A2, A3 at nine output levels (-0.4 to +0.4 V) and at codes 0, 16 and 31, offsets, C1, C2, Ctie as simulated, the virtual grounds' total capacitance at 10 MHz (so Cp), VCAL |
 | DAC deck: bias and trim_dac with TAIL2 held at its operating point | the tail current of every code, outside and inside the search |
 | loop (benches/loop.sp) | the settling constants tau and tau' from each loop's crossover |
+| plate deck: both sc_networks on the stage's phases (clock_phases from an ideal CLK), virtual grounds held at VCMI, outputs held at -0.4, 0 and +0.4 V | Cplate of each copy: minus the slope of the differential charge that one period leaves in the virtual grounds against the output level |
 | preamp_noise (benches/preamp_noise.sp, model_cal only) | the read-out's noise per decision (.noise estimate), to which kT/(C2 + Cp) of the OTAs is added |
 
 A mismatch sample reads three output levels in place of nine. Mismatch moves the offsets and the trim

@@ -342,9 +342,45 @@ carry the integrator's slow drift with the output level (about 260 uV per volt a
   1.09 % and 0.011 %, 99 times apart, because its pairs also cancel part of the integrator's leak. The
   figure of (1 + alpha)/A against its square is that of one transfer from rest, so the model bench prints
   that transfer's error (1.186 % and 0.0141 %, 84 times apart).
+- **The loop bench stopped on some mismatch samples.** With the bench's 1 GOhm shunts and the default sparse
+  solver, Newton met NaN in its first step on samples 7 and 28 of model_cal; with KLU it converged there, but on
+  samples 18 and 39 it ended at the false operating point that the bench's own check stops on (the CMFB
+  stand-ins off their DC value), where the default solver converged (signoff sim of model_cal, 40 samples,
+  and the loop deck of sample 18 rerun by hand without KLU). The model's fit runs the loop bench with KLU and,
+  where that run fails, once more with the default solver; the operating-point check judges both.
 - **A longer wait after a clear made the error worse.** With 3-sigma offsets, 60 zero-input transfers left
   the open integrator at 0.33 V before the staircase, and the error went from 0.061 % (four transfers) to
   0.141 % (make model at tt_1v20_27). The stage keeps four transfers.
+
+### Model against transistors (model_agreement)
+
+The model bench found diff_pp of 0.041 at tt_1v20_27 and 0.1075, 0.1024 and 0.0710 percentage points at
+ss_1v08_m40, ss_1v08_85 and ff_1v32_85 (signoff sim of the model bench, 2026-12-24, code 17 at every
+corner), against 0.05. A run of the forced-code stage at ss_1v08_85 with both outputs and virtual grounds
+saved compared the two transfer by transfer:
+
+- **The replica leaked what the model did not.** On the staircase the replica's output ran up to 35.8 mV
+  away from the main's, against 5.5 mV in the model, and the gap grew each transfer by about 2.1 % of the
+  output level. The tie plate that joins the replica's virtual ground in phi2 samples the replica's output
+  in phi1, so its switches' junctions and channel charge carry that level into the virtual ground. A deck
+  of both networks on the stage's phases measured 22.4 fF of such plate capacitance on the replica and none
+  on the main, 2.0 % of C2. Attempt 1: the model takes it (Cplate, fitted by the plate deck), and the
+  replica's gap then follows the transistors within 1.7 mV. diff_pp at ss_1v08_85 fell from 0.102 to
+  0.088 (the model rerun against the same transistor run). The figures of every corner are those of the
+  model bench in signoff/pending.
+- **What is left is the replica's gain in the stage.** A charge audit of the main over the staircase
+  (the change of its phi1 charge, C1 Vin and the charge that C1 and Ctie take at the end of phi2) closes
+  within 0.03 % of a step, and the main's virtual ground follows its fitted relation to the output within
+  10 uV. The replica's virtual ground, however, lies up to 20 uV off its fitted relation at -0.3 V and 44 uV
+  at -0.38 V, and -9 uV at +0.19 V: its gain in the stage is about 0.5 % lower than the block deck's, more at
+  the negative end. The stage's output common mode sits 35 mV above VCM at ss_1v08_85 (571 mV against
+  536 mV, both copies), where the block deck's CMFB stand-in holds VCM; fitting the gains at that common
+  mode moved diff_pp to 0.073 but put both virtual grounds further off their relations, so it is not taken.
+- **The plate capacitance is a circuit fault as well.** The tie holds the replica back by Ctie/C2, 5 % of
+  the gap a transfer, against a leak of 2 % of the level, so at the staircase's ends pair 2 predicts the
+  main's virtual ground from a level 35 mV off. Smaller switches on the tie's virtual-ground plate (the
+  12 um NMOS and 4 um PMOS that sample the replica's output settle 55 fF in 0.2 ns at ss) would cut it; this
+  belongs with the calibration's repair at the slow corners and is not made yet.
 
 ## Logic
 
