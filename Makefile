@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_1v20_27
 CONFIG := signoff/isegain.toml
 
-.PHONY: all rtl gmid plots sim sim60 code-sweep code-sweep-plot crossings cal-sweep core core-plot model model-cal flow datasheet-plots test clean
+.PHONY: all rtl gmid plots sim sim60 code-sweep code-sweep-plot crossings cal-sweep core core-plot model model-cal flow datasheet-plots datasheet-levels test clean
 
 all: rtl
 
@@ -102,14 +102,21 @@ flow:
 	$(PYTHON) -m isegain.flow
 
 # DATASHEET CURVES
+# datasheet-plots draws the curves whose tables the model's records give; datasheet-levels draws the
+# level-pair curve from the calibrated stage runs that `make test` leaves in build/signoff/.
+STAGE_RUNS := build/signoff/isegain/spec/stage
 datasheet-plots:
-	$(PYTHON) -m isegain.plot_datasheet levels --from-table --table doc/datasheet/levels.csv --out doc/datasheet_levels.png
 	mkdir -p doc/datasheet
 	{ echo "# written by make datasheet-plots from doc/model/codes_*.csv, the records of make model"; \
 	  awk '/^#/ || /^corner,/ { next } { print }' doc/model/codes_*.csv | sed '1i corner,code,signed_pct,worst_pct,mean_pct'; } \
 	  > doc/datasheet/codes.csv
 	$(PYTHON) -m isegain.plot_datasheet codes --table doc/datasheet/codes.csv --out doc/datasheet_codes.png
 	$(PYTHON) -m isegain.plot_datasheet seeds --table doc/datasheet/seeds.csv --out doc/datasheet_seeds.png
+
+datasheet-levels:
+	mkdir -p doc/datasheet
+	$(PYTHON) -m isegain.plot_datasheet levels --runs $(STAGE_RUNS)/tt_1v20_27 $(STAGE_RUNS)/ss_1v08_m40 \
+	  $(STAGE_RUNS)/ss_1v08_85 $(STAGE_RUNS)/ff_1v32_85 --table doc/datasheet/levels.csv --out doc/datasheet_levels.png
 
 # TESTS
 test: rtl core

@@ -98,9 +98,24 @@ that bench. Limits are the specification's, or the plan's block budgets where ma
 The drawn core measures 241 by 349 um (84,142 um2, doc/ota_core.png). The open rows, with their reasons, are
 in signoff/pending. Calibration finds code 17 at tt_1v20_27 and ff_1v32_85, but at the slow corners it lands
 three to seven codes below 16 although code 16 reads less, and on two of the three mismatch samples the latch
-decides against its held input and the search runs to the lowest codes; doc/notes.md has the attempts. The
-model, the calibration sweep over 40 seeds, the forced-code sweeps of the four corners and the logic's flow
-are not built or run yet.
+decides against its held input and the search runs to the lowest codes; doc/notes.md has the attempts.
+
+The real-number model (doc/model.md), the logic's bench and flow give these rows (signoff sim of each bench,
+2026-12-25, unless a row names another run):
+
+| figure | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_85 | limit | status |
+|---|---|---|---|---|---|---|
+| model against transistors at code 18, largest difference of the level-pair errors, pp (model) | 0.017 | 0.107 | 0.079 | 0.019 | 0.05 | met at tt and ff, not met at the slow corners |
+| stage at code 18 on transistors / in the model, % (model) | 0.076 / 0.079 | 0.135 / 0.064 | 0.145 / 0.092 | 0.112 / 0.093 | printed | |
+| worst gain error after the model's calibration over 40 fixed seeds, % (model_cal, make model-cal) | 0.112 (seed 32) | | | | 0.15 | met, CAL_FAIL on none, codes 9 to 24 |
+| failures of the logic's self-checking bench / unknown outputs after reset (fsm) | 0 / 0 | | | | 0 | met |
+| routed cal_fsm: DRC violations, derate (flow) | 0, 5 % | | | | 0, 5 % | met |
+| setup / hold slack at the flow's slow and fast corners, ns (flow) | slow 6.479 / 0.387, fast 7.228 / 0.133 | | | | 0 | met |
+
+The model's calibration lands worse than code 16 on 25 of its 40 seeds, and in the model the replica sits up
+to 116.5 mV off the main at the ends of the swing, because the replica's tie plate leaks 2 % of its level a
+transfer (signoff/pending, tie_plate). The transistor calibration sweep over 40 seeds and the forced-code
+sweeps of the four corners are not run yet.
 
 ## Commands
 
@@ -126,10 +141,13 @@ of the circuit. `make model CORNER=X` fits it and runs its long records, the gai
 the frequency response against the ideal integrator, the 5 mV ramp, the tie under 3-sigma offsets and the
 wait after a clear, into doc/model/ and doc/model_response.png. `make cal-sweep` runs the stage with its
 calibration on fixed-seed mismatch samples on transistors (CAL_SAMPLES, 40 by default, CAL_JOBS at once,
-one thread each) and records codes, errors and failures in doc/cal_sweep.md. `make flow` takes cal_fsm
+one thread each) and records codes, errors and failures in doc/cal_sweep.md; `make model-cal` runs the model's
+calibration over its 40 fixed seeds (MODEL_CAL_JOBS at once) into doc/model/model_cal.md and the seeds curve's
+table. `make flow` takes cal_fsm
 through the kit's stock OpenROAD flow (OpenROAD, Yosys and KLayout, with the flow in FLOW_HOME) and prints
-its violations and slacks. `make datasheet-plots` redraws the datasheet's curves from their tables in
-doc/datasheet/ and doc/model/.
+its violations and slacks. `make datasheet-plots` redraws the datasheet's curves of the model from their
+tables in doc/datasheet/ and doc/model/, and `make datasheet-levels`, after `make test`, draws the level-pair
+curve from the calibrated stage runs in build/signoff/.
 
 `.ci/run` installs what the project uses into a local virtual environment and runs `make test`.
 
@@ -156,8 +174,14 @@ CPU time of one run of each bench on this machine (8 cores, one ngspice thread a
 | preamp_threshold (six decisions) | 9 min | 3 |
 | loop, ota_sat, bias_settle, trim_dac (ten samples), switches, preamp_noise together | about 1 min | 4 |
 | make core and signoff run signoff/ota_core.toml (DRC, LVS, four loop runs, one fault) | about 1 min | 1 |
+| model (five fitting decks, the model's runs, one forced-code stage run of 126 cycles) | about 23 min, of which the stage run takes 20 to 22 (ngspice's analysis time, signoff sim -j 4 beside other runs, 2026-12-25) | 4 |
+| model_cal (fitting decks and model runs of one seed) | about 2 min a seed: 40 seeds took 19 minutes at -j 4 beside four other runs (make model-cal, 2026-12-25) | 80 (40 seeds, and again under its planted fault) |
+| fsm (self-checking bench and reset test in Icarus) | 6 s (wall) | 1, and once more under its planted fault |
+| flow (OpenROAD flow of cal_fsm) | 84 s | 1 |
 
 A stage run is about the first landing's 45 CPU-minutes measured here, against the plan's budget of 0.45 of
-it, and the CI run adds up to about ten such runs against 4.4 (signoff/pending, ci_budget). The stage runs go
+it. The CI run of bafc1b8 added up to about ten such runs against 4.4, and the model's benches add about
+four more (92 CPU-minutes for the model at four corners, about 160 for model_cal and its fault), so CI now
+adds up to about 15 (signoff/pending, ci_budget). The stage runs go
 side by side on 8 cores, so the CI wall time is about one stage run plus the read-out benches. The CI run of
 commit bafc1b8 on a clean clone took 3929 s (65.5 minutes, 446 CPU-minutes with pytest).

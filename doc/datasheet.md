@@ -83,7 +83,7 @@ Every row of the specification's limits is listed. The transistor figures are fr
 | input_cm_saturation | ≥ 0 | mV | all four | 29.1 | 50.5 | 18.1 | 4.5 | ota_sat, schematic with core extracted | CI run of bafc1b8 |
 | preamp_noise | ≤ 60 | uV rms | all four | **93.4** | **76.0** | **119.2** | **117.3** | preamp_noise, schematic, .noise estimate | CI run of bafc1b8 |
 | gain_error_seeds | ≤ 0.15 | % | tt_1v20_27, 40 seeds | 0.112 (worst, seed 32) | - | - | - | model_cal, model fitted on the schematic blocks with the core extracted | make model-cal, 2026-12-25 (doc/model/model_cal.md) |
-| model_agreement | ≤ 0.05 | pp | all four | to be filled from the CI run | to be filled from the CI run | to be filled from the CI run | to be filled from the CI run | model against stage, schematic with core extracted, at one forced code | to be filled from the CI run |
+| model_agreement | ≤ 0.05 | pp | all four | 0.017 | **0.107** | **0.079** | 0.019 | model against stage at code 18, schematic with core extracted | signoff sim of model, 2026-12-25 |
 | fsm_failures | ≤ 0 | | tt_1v20_27 | 0 | - | - | - | fsm, RTL around the model | signoff sim of fsm, 2026-12-25 |
 | fsm_unknown_outputs | ≤ 0 | | tt_1v20_27 | 0 | - | - | - | fsm, RTL in Icarus | signoff sim of fsm, 2026-12-25 |
 | flow_violations | ≤ 0 | | tt_1v20_27 | 0 | - | - | - | flow, routed logic | signoff sim of flow, 2026-12-25 |
@@ -102,41 +102,31 @@ The calibrated codes of the CI run of bafc1b8 were 17, 9, 13 and 17 at the four 
 
 ## Curves
 
-The four curves are drawn by `isegain/plot_datasheet.py`, each from a small table. Each subcommand reads its table, checks every column and number, and writes a PNG of 600 by 350 pixels. None of the curves is drawn yet, because the runs that feed them are not kept or not made yet.
+The four curves are drawn by `isegain/plot_datasheet.py`, each from a small table. Each subcommand reads its table, checks every column and number, and writes a PNG of 600 by 350 pixels. Three curves are drawn, all from the model: the gain error against the trim code, the calibration over 40 seeds and the frequency response. The curve of the gain error against output level needs the calibrated stage runs of a CI run and is not drawn yet.
 
 ### Gain error against output level
 
 ![Level-pair gain error against output level](datasheet_levels.png)
 
-The curve shows the error of each level pair of the calibrated staircase against the pair's midpoint, one line a corner, from the stage bench on the schematic blocks with the core extracted. The table is made from the stage bench's run folders of `signoff run signoff/isegain.toml`, one a corner, and the PNG can be redrawn from the table alone:
-
-```
-.venv/bin/python -m isegain.plot_datasheet levels \
-  --runs build/signoff/isegain/spec/stage/{tt_1v20_27,ss_1v08_m40,ss_1v08_85,ff_1v32_85} \
-  --table doc/datasheet/levels.csv --out doc/datasheet_levels.png
-.venv/bin/python -m isegain.plot_datasheet levels --from-table \
-  --table doc/datasheet/levels.csv --out doc/datasheet_levels.png
-```
-
-The run that made it is to be filled from the CI run. The table's first line names the command that wrote it.
+The curve shows the error of each level pair of the calibrated staircase against the pair's midpoint, one line a corner, from the stage bench on the schematic blocks with the core extracted. `make datasheet-levels` writes its table, doc/datasheet/levels.csv, from the stage bench's run folders that `make test` leaves in build/signoff/, one a corner, and draws the PNG; the table's first line names the command that wrote it, and `plot_datasheet levels --from-table` redraws the PNG from the table alone. The command takes only calibrated staircases. No CI run has been kept since the command was written, so this curve is not drawn yet (signoff/pending, levels_curve).
 
 ### Gain error against trim code
 
 ![Signed gain error against trim code](datasheet_codes.png)
 
-The curve shows the signed error of the worst level pair against the trim code at each corner, with a ring on the code of least error. Its table (corner, code, signed_pct, worst_pct) comes from the forced-code records of make code-sweep or from the model, and `--source` names which in the title. It is drawn by the codes subcommand (`codes --table CSV --out doc/datasheet_codes.png`). The sweeps of the four corners are not run yet.
+The curve shows the signed error of the worst level pair against the trim code at each corner, with a ring on the code of least error. Its table (corner, code, signed_pct, worst_pct) comes from the forced-code records of make code-sweep or from the model, and `--source` names which in the title. The drawn curve is the model's: `make datasheet-plots` gathers doc/model/codes_*.csv, written by `make model` at each corner, into doc/datasheet/codes.csv and draws it. In the model the staircase's error is least at code 15 at every corner, and the model's calibration lands on code 18, three codes above it (Known limits, the replica's plate leak). The transistor sweeps of make code-sweep are not run yet, and the model differs from the transistor stage by up to 0.107 percentage points (model_agreement, below).
 
 ### Calibration over mismatch seeds
 
 ![Calibrated code and gain error over mismatch seeds](datasheet_seeds.png)
 
-The figure shows the histogram of calibrated codes and the gain error of each seed after calibration and at code 16, with the 0.15 % limit, from the model's calibration over 40 fixed seeds (make cal-sweep). Its table has the columns seed, code, gain_error_pct, precal_pct and cal_fail, and it is drawn by the seeds subcommand. The model and its calibration sweep are not built yet.
+The figure shows the histogram of calibrated codes and the gain error of each seed after calibration and at code 16, with the 0.15 % limit, from the model's calibration over 40 fixed seeds at tt_1v20_27. `make model-cal` runs the model_cal bench over the 40 seeds, writes doc/model/model_cal.md and the table doc/datasheet/seeds.csv (seed, code, gain_error_pct, precal_pct, cal_fail), and `make datasheet-plots` draws it. The worst seed reads 0.112 % (seed 32), none fails calibration, and the codes run from 9 to 24. On some seeds calibration lands on a code that reads worse than code 16 (seed 1: 0.109 against 0.091 %), because the replica's share of the switches' plate charge is not what the main's is (Known limits). The transistor sweep over the same seeds (make cal-sweep) is built but not run.
 
 ### Response against the ideal integrator
 
-![Magnitude and phase error against frequency](datasheet_response.png)
+![Magnitude and phase error against frequency](model_response.png)
 
-The curve shows the magnitude and phase error against the ideal integrator, without and with compensation, around the integrator's unity-gain frequency, from make model. Its table has the columns frequency_hz, magnitude_db_uncompensated, phase_deg_uncompensated, magnitude_db_compensated and phase_deg_compensated, and it is drawn by the response subcommand. The model is not built yet.
+The curve shows the magnitude and phase error against the ideal integrator, without and with compensation, around the integrator's unity-gain frequency, from `make model CORNER=tt_1v20_27`, which writes its table doc/model/response_tt_1v20_27.csv (frequency_hz, magnitude_db_uncompensated, phase_deg_uncompensated, magnitude_db_compensated and phase_deg_compensated) and draws it with the response subcommand. The tables of the other corners are in doc/model/ beside it. At tt_1v20_27 compensation takes the magnitude error near the unity-gain frequency (1.27 MHz) from 0.126 dB to 0.005 dB and the phase error from 0.62 to 0.05 degrees; at 0.1 MHz the phase lead falls only from 8.9 to 3.8 degrees, because the replica's plate leak makes the prediction miss a part that grows with the level (doc/model.md, Long runs).
 
 ## Power
 
@@ -181,16 +171,12 @@ Rows not met:
 - The read-out threshold reads +25 uV, below -30 uV and +25 uV on the three samples, against 15 uV either way (schematic, signoff sim runs of the read-out bench).
 - The stretch row at 60 MHz reads 0.323 % against 0.3 % (code 9, CI run of b8e1d17), and the 0.1 % stretch row is missed at both slow corners. Stretch rows gate nothing.
 
-Rows without their part:
-
-- gain_error_seeds and model_agreement wait for the real-number model and its benches.
-- fsm_failures and fsm_unknown_outputs wait for the self-checking bench around the model and the Icarus reset test.
-- The six flow rows wait for the OpenROAD flow of the calibration logic.
+- model_agreement is met at tt_1v20_27 (0.017 pp) and ff_1v32_85 (0.019 pp) and missed at ss_1v08_m40 (0.107 pp) and ss_1v08_85 (0.079 pp), each at code 18, the model's calibrated code at every corner (signoff sim of the model bench, 2026-12-25). At those codes the transistor stage reads 0.076, 0.135, 0.145 and 0.112 % and the model 0.079, 0.064, 0.092 and 0.093 %. At ss_1v08_85 the transistor stage's level pairs bow about three times as much as the model's, and at ss_1v08_m40 they jump by up to 0.18 % between neighbouring pairs, which no smooth gain curve follows.
 
 Other open items:
 
-- The model is not built, and with it the calibration sweep over 40 seeds, the ramp run that shows the tie holds the replica, the long run that sizes the tie capacitor, the unit test of the null condition and the run that sizes the wait after a clear.
-- One planted circuit fault that moves a model figure and one in the logic are still to come.
+- The replica's tie plate samples the replica's output in phi1 and joins its virtual ground in phi2, so its switches' junctions and channel charge leak part of the output level into that virtual ground each transfer (about 22 fF, 2 % of C2, fitted by the model's plate deck). In the model the replica then sits up to 116.5 mV off the main at the ends of the ±0.4 V ramp, compensation cuts the integrator's phase lead at 0.1 MHz only from 8.9 to 3.8 degrees, and calibration lands on code 18 at every corner, three codes above the code of least staircase error; over the 40 model seeds it reads worse than code 16 on 25, though the worst stays at 0.112 %. Smaller tie switches on the replica's side are the planned repair and are not made yet.
+- The transistor calibration sweep over 40 seeds (make cal-sweep, about 45 CPU-minutes a seed) is built but not run, and the level-pair curve is not drawn.
 - At the slow corners the read-out's threshold lies off zero, at +227 uV of the virtual-ground difference at ss_1v08_85 against -84 uV at tt_1v20_27, which costs about two codes. This is not repaired.
 - The forced-code sweeps of the four corners are not run.
 - The output stacks keep only 0.4 mV of swing margin at ss_1v08_85 and 0.9 mV at ff_1v32_85, the gain droops by up to 12.9 %, and the extracted core's settling time constant is 1.07 ns at ss_1v08_85 against a budget of 0.86 ns.
@@ -200,4 +186,4 @@ Other open items:
 - A clear held longer than one phi1 is read from its first sample by the measurement. The testbench drives one-period clears, so no figure is affected.
 - A stage run takes about 45 CPU-minutes, and the CI run took 446 CPU-minutes and 65.5 minutes on 8 cores, about ten stage runs against a budget of 4.4.
 - The drawn core's own bench biases it from a copy of the bias mirrors without their power-down switches, so its bias differs from the stage's.
-- The curves of this datasheet are not drawn yet.
+- TRIM_OVR raised in the middle of a search does not stop it, and CAL_FAIL cannot tell a real null at code 0 or 31 from a read-out stuck at one decision (fsm bench).

@@ -59,8 +59,10 @@ preamp_threshold_high) measure them on transistors.
 
 ## Long runs
 
-`make model CORNER=X` fits the model at one corner and runs the records below into doc/model/. The
-figures here are from `make model CORNER=tt_1v20_27` (code 17 from the model's calibration).
+`make model CORNER=X` fits the model at one corner and runs the records below into doc/model/ (response_X.csv,
+codes_X.csv and ramp_tie_X.md for each of the four corners). The figures here are from
+`make model CORNER=tt_1v20_27`, 2026-12-25 (code 18 from the model's calibration, Cplate of the replica
+included); the other corners' records are beside it.
 
 ### Frequency response
 
@@ -70,21 +72,28 @@ Against the ideal alpha z^-1 / (1 - z^-1), offsets left out, a 4000-cycle cohere
 
 | frequency | uncompensated | compensated |
 |---|---|---|
-| 0.1 MHz | -0.208 dB, +8.93 deg | +0.006 dB, +0.66 deg |
-| 1.0 MHz | -0.120 dB, +0.90 deg | -0.000 dB, +0.05 deg |
-| 10 MHz | -0.117 dB, +0.06 deg | +0.000 dB, +0.00 deg |
+| 0.1 MHz | -0.208 dB, +8.93 deg | +0.037 dB, +3.78 deg |
+| 1.0 MHz | -0.120 dB, +0.90 deg | +0.009 dB, +0.26 deg |
+| 1.27 MHz | -0.126 dB, +0.62 deg | -0.005 dB, +0.05 deg |
+| 10 MHz | -0.117 dB, +0.06 deg | +0.002 dB, +0.01 deg |
 
 Near the unity-gain frequency (fs alpha / 2 pi, 1.27 MHz) compensation takes the magnitude error from
-0.12 dB to below 0.004 dB and the phase error from 0.6 to 0.01 to 0.05 degrees. The phase lead at low
-frequencies is the leak of the finite-gain integrator, which compensation reduces by about 50 times.
+0.12 dB to below 0.01 dB and the phase error from 0.6 to 0.05 degrees. The phase lead at low frequencies is
+the leak of the finite-gain integrator. Compensation reduces it only by about 2.4 times at 0.1 MHz: the
+replica leaks Cplate/C2, 2 % of its level, each transfer, so pair 2 predicts the main's virtual ground from
+a level that lags the main's, and what it misses grows with the level as a leak does. Before the model took
+Cplate, the same run read +0.66 degrees at 0.1 MHz.
 
 ### Ramp (model_ramp)
 
 The output ramps in 5 mV steps from 0 to +0.4 V, down to -0.4 V and back, offsets left out. With the tie
-(Ctie = 50 fF) the replica stays within 14.8 mV of the main over the whole ramp, and without it the
-difference grows to 45.2 mV. The remaining difference is the replica's own leak per transfer, about
-Vo (1 + alpha)/A1, which the tie pulls back by Ctie/C2 a transfer. It follows the output level and does
-not build up along the ramp, so the replica shows no lag from one transfer to the next.
+(Ctie = 50 fF) the replica's output differs from the main's by up to 116.5 mV at the ends of the ramp, and
+without the tie by up to 276.1 mV; the step error of the 5 mV steps reaches 5.3 % with the tie and 10.3 %
+without it. The difference follows the output level and does not build up from one step to the next: it is
+the replica's leak of Cplate/C2 and its own 1/A1 a transfer, which the tie pulls back by Ctie/C2. So the tie
+holds the replica without lag, but not at the main's level: at +-0.4 V the replica sits about 30 % of the
+level short. Before the model took Cplate the difference was 14.8 mV. The smaller tie switches that would cut
+Cplate are not made yet (doc/notes.md, Model against transistors).
 
 ### Tie under 3-sigma offsets (model_tie)
 
@@ -94,16 +103,15 @@ integrator:
 
 | Ctie | Vo' - Vo | replica output |
 |---|---|---|
-| none | 1648 mV | 1648 mV |
-| 25 fF | 328 mV | 308 mV |
-| 50 fF | 195 mV | 171 mV |
-| 100 fF | 121 mV | 91 mV |
+| none | 366 mV | 348 mV |
+| 25 fF | 207 mV | 185 mV |
+| 50 fF | 153 mV | 128 mV |
+| 100 fF | 110 mV | 79 mV |
 
-Without the tie the replica integrates the offset off its swing. Ctie stays at 50 fF (C1/4). It holds the
-replica at 171 mV, inside the +-0.4 V differential swing, and 100 fF would double the tie's load on the
-replica's virtual ground for 80 mV less. The difference is (C1 + Ctie)/Ctie times the replica's virtual ground offset
-plus C1/Ctie times the input that the loop feeds back, so the residual is about twice the plan's
-(C1/Ctie) dVos of 84 mV.
+Without the tie the replica's own plate leak now bounds its offset integration at 348 mV, near the end of
+its swing. Ctie stays at 50 fF (C1/4): it holds the replica at 128 mV, inside the +-0.4 V differential
+swing, and 100 fF would double the tie's load on the replica's virtual ground for 49 mV less. Without
+Cplate the same run read 1648 mV with no tie and 171 mV with 50 fF.
 
 ### Wait after a clear
 
@@ -112,12 +120,13 @@ offsets of opposite sign in the two OTAs (10.5 mV each), the model reads:
 
 | zero-input transfers | gain error, worst | mean |
 |---|---|---|
-| 1 | 0.0558 % | +0.0072 % |
-| 2 | 0.0577 % | +0.0074 % |
-| 4 | 0.0614 % | +0.0079 % |
-| 60 (three tie time constants) | 0.1411 % | +0.0563 % |
+| 1 | 0.0919 % | -0.0460 % |
+| 2 | 0.0904 % | -0.0458 % |
+| 4 | 0.0875 % | -0.0452 % |
+| 60 (three tie time constants) | 0.1298 % | +0.0133 % |
 
-A longer wait does not help, because the open integrator keeps integrating its offset through the wait.
-After 60 transfers its output sits at 0.33 V, and the staircase then runs up to 0.73 V, beyond the
-levels that the fit reads, where the gain falls. Four transfers move the figure by 0.006 % from one transfer, within the 0.01 % that the wait must
-meet, so the stage keeps four.
+A longer wait does not help, because the open integrator keeps integrating its offset through the wait and
+the staircase then runs beyond the levels that the fit reads, where the gain falls. Four transfers move the
+figure by 0.0044 % from one transfer, within the 0.01 % that the wait must meet, so the stage keeps four.
+At the other corners four transfers move it by 0.0042 % (ss_1v08_m40), 0.0047 % (ff_1v32_85) and 0.0100 %
+at ss_1v08_85, which is at the 0.01 % and not below it (doc/model/ramp_tie_X.md).

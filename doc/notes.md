@@ -381,6 +381,14 @@ saved compared the two transfer by transfer:
   main's virtual ground from a level 35 mV off. Smaller switches on the tie's virtual-ground plate (the
   12 um NMOS and 4 um PMOS that sample the replica's output settle 55 fF in 0.2 ns at ss) would cut it; this
   belongs with the calibration's repair at the slow corners and is not made yet.
+- **After attempt 1 the slow corners still miss.** The model bench with Cplate (signoff sim, 2026-12-25)
+  calibrated to code 18 at every corner and read diff_pp of 0.017 at tt_1v20_27, 0.019 at ff_1v32_85, 0.079
+  at ss_1v08_85 and 0.107 at ss_1v08_m40. At ss_1v08_85 the transistor pairs run from +0.056 % at the ends
+  to -0.145 % in the middle against -0.023 to -0.092 % in the model, the bow of the main OTA's gain fall
+  that the stage's higher output common mode deepens. At ss_1v08_m40 neighbouring transistor pairs read
+  +0.071 and -0.104 %, a jump of 80 uV on an 80 mV step that no smooth gain curve gives; whether it is the
+  circuit or the transient's tolerances (trtol forced to 1 by the d_cosim bridges) is not separated yet.
+  The row stays open after one recorded attempt.
 
 ## Logic
 
