@@ -82,18 +82,22 @@ model: core
 # in doc/model/model_cal.md and in the table of the seeds curve, doc/datasheet/seeds.csv.
 MODEL_CAL_JOBS ?= 6
 model-cal: rtl core
-	signoff sim $(CONFIG) model_cal --samples 40 -j $(MODEL_CAL_JOBS) --out build/model_cal
+	signoff sim $(CONFIG) model_cal --samples 40 -j $(MODEL_CAL_JOBS) --out build/model_cal \
+	  || echo "signoff sim ended with status $$? (a missed row or a failed run); the record says which samples gave figures"
 	mkdir -p doc/datasheet
 	$(PYTHON) -m isegain.cal_sweep build/model_cal/spec/model_cal \
 	  --command "make model-cal MODEL_CAL_JOBS=$(MODEL_CAL_JOBS)" --out doc/model/model_cal.md --table doc/datasheet/seeds.csv
 
 # CALIBRATION SWEEP
 # The stage with its calibration on fixed-seed mismatch samples at tt_1v20_27, CAL_JOBS runs at once, one
-# thread each, recorded in doc/cal_sweep.md. About 45 CPU-minutes a sample with the core extracted.
+# thread each, recorded in doc/cal_sweep.md. About 41 CPU-minutes a sample with the core extracted. signoff sim
+# also runs the corner without mismatch, which the record leaves out. A missed row does not stop the record,
+# which lists every sample, those that gave no figures included.
 CAL_SAMPLES ?= 40
 CAL_JOBS ?= 4
 cal-sweep: rtl core
-	signoff sim $(CONFIG) stage --corner tt_1v20_27 --samples $(CAL_SAMPLES) -j $(CAL_JOBS) --out build/cal_sweep
+	signoff sim $(CONFIG) stage --corner tt_1v20_27 --samples $(CAL_SAMPLES) -j $(CAL_JOBS) --out build/cal_sweep \
+	  || echo "signoff sim ended with status $$? (a missed row or a failed run); the record says which samples gave figures"
 	$(PYTHON) -m isegain.cal_sweep build/cal_sweep/spec/stage \
 	  --command "make cal-sweep CAL_SAMPLES=$(CAL_SAMPLES) CAL_JOBS=$(CAL_JOBS)" --out doc/cal_sweep.md
 

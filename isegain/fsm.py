@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "cal_fsm.sv"
 MODEL = ROOT / "model" / "isegain_model.sv"
 TESTBENCH = ROOT / "benches" / "logic" / "cal_fsm_tb.sv"
-TIMEOUT_SECONDS = 120
 CASE_LINE = re.compile(r"^case \w+: expected \d+(?: \+-\d+)?, got \S+ in -?\d+ cycles$")
 
 
@@ -45,24 +43,7 @@ def read_failures(output):
 
 def run_bench(build_folder, rtl=RTL):
     """Failures of the self-checking bench of cal_fsm around the model, and their lines."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise FsmBenchError(f"{tool} is not installed")
-    build_folder = Path(build_folder)
-    build_folder.mkdir(parents=True, exist_ok=True)
-    program = build_folder / "cal_fsm_tb.vvp"
-    program.unlink(missing_ok=True)
-
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program), str(rtl), str(MODEL), str(TESTBENCH)],
-                              capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
-    if compiled.returncode != 0 or not program.is_file():
-        raise FsmBenchError(f"iverilog failed on {rtl}:\n{compiled.stdout}{compiled.stderr}")
-
-    ran = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
-    (build_folder / "cal_fsm_tb.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0:
-        raise FsmBenchError(f"vvp failed (exit {ran.returncode}):\n{ran.stdout}{ran.stderr}")
-    return read_failures(ran.stdout)
+    return read_failures(fsm_reset.icarus(build_folder, "cal_fsm_tb", [rtl, MODEL, TESTBENCH], FsmBenchError))
 
 
 def main():

@@ -22,28 +22,35 @@ def read_count(output, name):
     return int(found[0])
 
 
-def unknown_outputs(build_folder, rtl=RTL):
-    """Samples after reset release in which any output of cal_fsm is x or z."""
+def icarus(build_folder, name, sources, error):
+    """Compiles sources into build_folder/name.vvp, runs it, keeps its output in name.log and returns it;
+    a missing tool, a compile error or a failed run raises error."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
-            raise ResetTestError(f"{tool} is not installed")
+            raise error(f"{tool} is not installed")
     build_folder = Path(build_folder)
     build_folder.mkdir(parents=True, exist_ok=True)
-    program = build_folder / "cal_fsm_reset_tb.vvp"
+    program = build_folder / f"{name}.vvp"
     program.unlink(missing_ok=True)
 
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program), str(rtl), str(TESTBENCH)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program), *map(str, sources)],
                               capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
     if compiled.returncode != 0 or not program.is_file():
-        raise ResetTestError(f"iverilog failed on {rtl}:\n{compiled.stdout}{compiled.stderr}")
+        raise error(f"iverilog failed on {sources[0]}:\n{compiled.stdout}{compiled.stderr}")
 
     ran = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
-    (build_folder / "cal_fsm_reset_tb.log").write_text(ran.stdout + ran.stderr)
+    (build_folder / f"{name}.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
-        raise ResetTestError(f"vvp failed (exit {ran.returncode}):\n{ran.stdout}{ran.stderr}")
-    if read_count(ran.stdout, "samples") == 0:
+        raise error(f"vvp failed (exit {ran.returncode}):\n{ran.stdout}{ran.stderr}")
+    return ran.stdout
+
+
+def unknown_outputs(build_folder, rtl=RTL):
+    """Samples after reset release in which any output of cal_fsm is x or z."""
+    output = icarus(build_folder, "cal_fsm_reset_tb", [rtl, TESTBENCH], ResetTestError)
+    if read_count(output, "samples") == 0:
         raise ResetTestError("the reset test took no sample")
-    return read_count(ran.stdout, "unknown_outputs")
+    return read_count(output, "unknown_outputs")
 
 
 def main():

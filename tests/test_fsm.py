@@ -29,7 +29,7 @@ def test_garbled_or_missing_line_raises(case):
 
 
 def test_missing_simulator_raises(tmp_path, monkeypatch):
-    monkeypatch.setattr(fsm.shutil, "which", lambda tool: None)
+    monkeypatch.setattr(fsm.fsm_reset.shutil, "which", lambda tool: None)
     with pytest.raises(fsm.FsmBenchError, match="not installed"):
         fsm.run_bench(tmp_path)
 

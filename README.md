@@ -114,8 +114,11 @@ The real-number model (doc/model.md), the logic's bench and flow give these rows
 
 The model's calibration lands worse than code 16 on 25 of its 40 seeds, and in the model the replica sits up
 to 116.5 mV off the main at the ends of the swing, because the replica's tie plate leaks 2 % of its level a
-transfer (signoff/pending, tie_plate). The transistor calibration sweep over 40 seeds and the forced-code
-sweeps of the four corners are not run yet.
+transfer (signoff/pending, tie_plate). The transistor calibration sweep ran on 6 of its 40 seeds
+(`make cal-sweep CAL_SAMPLES=6 CAL_JOBS=6`, doc/cal_sweep.md, 2026-12-25): calibration reads 0.046, 0.475,
+0.396, 0.121, 0.395 and 0.227 % (codes 15, 0, 2, 17, 0 and 12, CAL_FAIL on two) against 0.040 to 0.132 % at
+code 16, so on transistors the read-out's faults of the mismatch samples outweigh what the model shows. The
+other 34 seeds and the forced-code sweeps of the four corners are not run yet.
 
 ## Commands
 
@@ -141,7 +144,7 @@ of the circuit. `make model CORNER=X` fits it and runs its long records, the gai
 the frequency response against the ideal integrator, the 5 mV ramp, the tie under 3-sigma offsets and the
 wait after a clear, into doc/model/ and doc/model_response.png. `make cal-sweep` runs the stage with its
 calibration on fixed-seed mismatch samples on transistors (CAL_SAMPLES, 40 by default, CAL_JOBS at once,
-one thread each) and records codes, errors and failures in doc/cal_sweep.md; `make model-cal` runs the model's
+one thread each; about 41 CPU-minutes a seed) and records codes, errors and failures in doc/cal_sweep.md; `make model-cal` runs the model's
 calibration over its 40 fixed seeds (MODEL_CAL_JOBS at once) into doc/model/model_cal.md and the seeds curve's
 table. `make flow` takes cal_fsm
 through the kit's stock OpenROAD flow (OpenROAD, Yosys and KLayout, with the flow in FLOW_HOME) and prints

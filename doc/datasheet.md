@@ -120,7 +120,7 @@ The curve shows the signed error of the worst level pair against the trim code a
 
 ![Calibrated code and gain error over mismatch seeds](datasheet_seeds.png)
 
-The figure shows the histogram of calibrated codes and the gain error of each seed after calibration and at code 16, with the 0.15 % limit, from the model's calibration over 40 fixed seeds at tt_1v20_27. `make model-cal` runs the model_cal bench over the 40 seeds, writes doc/model/model_cal.md and the table doc/datasheet/seeds.csv (seed, code, gain_error_pct, precal_pct, cal_fail), and `make datasheet-plots` draws it. The worst seed reads 0.112 % (seed 32), none fails calibration, and the codes run from 9 to 24. On some seeds calibration lands on a code that reads worse than code 16 (seed 1: 0.109 against 0.091 %), because the replica's share of the switches' plate charge is not what the main's is (Known limits). The transistor sweep over the same seeds (make cal-sweep) is built but not run.
+The figure shows the histogram of calibrated codes and the gain error of each seed after calibration and at code 16, with the 0.15 % limit, from the model's calibration over 40 fixed seeds at tt_1v20_27. `make model-cal` runs the model_cal bench over the 40 seeds, writes doc/model/model_cal.md and the table doc/datasheet/seeds.csv (seed, code, gain_error_pct, precal_pct, cal_fail), and `make datasheet-plots` draws it. The worst seed reads 0.112 % (seed 32), none fails calibration, and the codes run from 9 to 24. On some seeds calibration lands on a code that reads worse than code 16 (seed 1: 0.109 against 0.091 %), because the replica's share of the switches' plate charge is not what the main's is (Known limits). The transistor sweep over the same seeds (make cal-sweep) has been run on the first 6 of them (doc/cal_sweep.md): there calibration lands on codes 15, 0, 2, 17, 0 and 12 and reads 0.046, 0.475, 0.396, 0.121, 0.395 and 0.227 %, four of six above 0.15 % and CAL_FAIL on two, against 0.040 to 0.132 % at code 16. The transistor read-out decides against its held input in 9 to 15 strobes on the four failing samples (5 on sample 4, none on sample 1), which the model, whose read-out threshold is zero, does not show.
 
 ### Response against the ideal integrator
 
@@ -176,7 +176,7 @@ Rows not met:
 Other open items:
 
 - The replica's tie plate samples the replica's output in phi1 and joins its virtual ground in phi2, so its switches' junctions and channel charge leak part of the output level into that virtual ground each transfer (about 22 fF, 2 % of C2, fitted by the model's plate deck). In the model the replica then sits up to 116.5 mV off the main at the ends of the ±0.4 V ramp, compensation cuts the integrator's phase lead at 0.1 MHz only from 8.9 to 3.8 degrees, and calibration lands on code 18 at every corner, three codes above the code of least staircase error; over the 40 model seeds it reads worse than code 16 on 25, though the worst stays at 0.112 %. Smaller tie switches on the replica's side are the planned repair and are not made yet.
-- The transistor calibration sweep over 40 seeds (make cal-sweep, about 45 CPU-minutes a seed) is built but not run, and the level-pair curve is not drawn.
+- The transistor calibration sweep (make cal-sweep CAL_SAMPLES=6 CAL_JOBS=6, 2026-12-25, about 41 CPU-minutes a seed) ran on 6 of the 40 seeds: four miss 0.15 % after calibration (worst 0.475 %, code 0) and CAL_FAIL rose on two. The other 34 seeds are not run, and the level-pair curve is not drawn.
 - At the slow corners the read-out's threshold lies off zero, at +227 uV of the virtual-ground difference at ss_1v08_85 against -84 uV at tt_1v20_27, which costs about two codes. This is not repaired.
 - The forced-code sweeps of the four corners are not run.
 - The output stacks keep only 0.4 mV of swing margin at ss_1v08_85 and 0.9 mV at ff_1v32_85, the gain droops by up to 12.9 %, and the extracted core's settling time constant is 1.07 ns at ss_1v08_85 against a budget of 0.86 ns.

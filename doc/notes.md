@@ -386,9 +386,11 @@ saved compared the two transfer by transfer:
   at ss_1v08_85 and 0.107 at ss_1v08_m40. At ss_1v08_85 the transistor pairs run from +0.056 % at the ends
   to -0.145 % in the middle against -0.023 to -0.092 % in the model, the bow of the main OTA's gain fall
   that the stage's higher output common mode deepens. At ss_1v08_m40 neighbouring transistor pairs read
-  +0.071 and -0.104 %, a jump of 80 uV on an 80 mV step that no smooth gain curve gives; whether it is the
-  circuit or the transient's tolerances (trtol forced to 1 by the d_cosim bridges) is not separated yet.
-  The row stays open after one recorded attempt.
+  +0.071 and -0.104 %, a jump of 140 uV on an 80 mV step that no smooth gain curve gives. The same
+  forced run with the largest time step cut from 0.25 to 0.05 ns (one ngspice run of the model bench's deck,
+  2026-12-25) read every pair within 0.0017 % of the first, so the jump is the circuit's, not the time
+  step's; a tighter reltol (1e-4) found no operating point, so that tolerance is not separated. Which
+  block makes the jump at those levels is not found yet. The row stays open after one recorded attempt.
 
 ## Logic
 
