@@ -433,21 +433,20 @@ def decision_noise(noise_log, values, temperature):
 
 
 def fit(folder, header, netlist, vdd, period, with_noise=False, levels_mv=LEVELS_MV):
-    """Runs the block deck, the loop bench and, for decision noise, the read-out noise bench side by side."""
-    jobs = {"blocks": (simulate, folder, "model_blocks", block_deck(header, netlist, vdd, levels_mv)),
-            "loop": (simulate_loop, folder, header, netlist)}
-    if with_noise:
-        jobs["noise"] = (simulate, folder, "model_noise", bench_deck(header, netlist, "preamp_noise.sp"))
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = {name: pool.submit(*job) for name, job in jobs.items()}
+    """Runs the decks side by side, one ngspice process each: the block deck, the loop bench and, for
+    decision noise, the read-out noise bench at once, then, as soon as the block deck is read, the DAC and
+    plate decks, which take its tail voltage and references, beside the loop bench still running."""
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        futures = {"blocks": pool.submit(simulate, folder, "model_blocks", block_deck(header, netlist, vdd, levels_mv)),
+                   "loop": pool.submit(simulate_loop, folder, header, netlist)}
+        if with_noise:
+            futures["noise"] = pool.submit(simulate, folder, "model_noise", bench_deck(header, netlist, "preamp_noise.sp"))
+        blocks = read_blocks(futures["blocks"].result(), levels_mv)
+        tail_voltage = blocks["levels"][levels_mv.index(0)]["tail_voltage"]
+        futures["dac"] = pool.submit(simulate, folder, "model_dac", dac_deck(header, netlist, vdd, tail_voltage))
+        futures["plates"] = pool.submit(simulate, folder, "model_plates",
+                                        plate_deck(header, netlist, vdd, period, blocks["references"]))
         logs = {name: future.result() for name, future in futures.items()}
-    blocks = read_blocks(logs["blocks"], levels_mv)
-    tail_voltage = blocks["levels"][levels_mv.index(0)]["tail_voltage"]
-    # The DAC and plate decks take the block deck's tail voltage and references.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        dac = pool.submit(simulate, folder, "model_dac", dac_deck(header, netlist, vdd, tail_voltage))
-        plates = pool.submit(simulate, folder, "model_plates", plate_deck(header, netlist, vdd, period, blocks["references"]))
-        logs["dac"], logs["plates"] = dac.result(), plates.result()
     blocks["dac"] = read_dac(logs["dac"])
     blocks["plates"] = read_plates(logs["plates"])
     values = parameters(blocks, logs["loop"], period, levels_mv)

@@ -185,6 +185,11 @@ CPU time of one run of each bench on this machine (8 cores, one ngspice thread a
 A stage run is about the first landing's 45 CPU-minutes measured here, against the plan's budget of 0.45 of
 it. The CI run of bafc1b8 added up to about ten such runs against 4.4, and the model's benches add about
 four more (92 CPU-minutes for the model at four corners, about 160 for model_cal and its fault), so CI now
-adds up to about 15 (signoff/pending, ci_budget). The stage runs go
-side by side on 8 cores, so the CI wall time is about one stage run plus the read-out benches. The CI run of
-commit bafc1b8 on a clean clone took 3929 s (65.5 minutes, 446 CPU-minutes with pytest).
+adds up to about 15 (signoff/pending, ci_budget). The CI run of commit aa87590 on a clean clone took 7617 s
+(127 minutes, 694 CPU-minutes) and ended in SIGNOFF OPEN: its sign-off of the stage took 92 minutes and the
+planted faults 33, of which nearly all is model_cal's 40 seeds rerun two at a time. That is over the 120
+minutes at which CI is stopped. Since that run each seed's plate and DAC decks start as soon as its block
+deck is read, which takes a seed from 115 to 97 s with the same parameters (signoff sim of model_cal on two
+seeds); CI has not run it yet. The CI run of commit bafc1b8, before the model's benches, took 3929 s
+(65.5 minutes, 446 CPU-minutes with pytest). The stage figures of the aa87590 run equal those of bafc1b8
+in every digit printed above.
