@@ -102,13 +102,13 @@ The calibrated codes of the CI run of bafc1b8 were 17, 9, 13 and 17 at the four 
 
 ## Curves
 
-The four curves are drawn by `isegain/plot_datasheet.py`, each from a small table. Each subcommand reads its table, checks every column and number, and writes a PNG of 600 by 350 pixels. Three curves are drawn, all from the model: the gain error against the trim code, the calibration over 40 seeds and the frequency response. The curve of the gain error against output level needs the calibrated stage runs of a CI run and is not drawn yet.
+The four curves are drawn by `isegain/plot_datasheet.py`, each from a small table. Each subcommand reads its table, checks every column and number, and writes a PNG of 600 by 350 pixels. All four are drawn: the gain error against output level from the stage on transistors, and the gain error against the trim code, the calibration over 40 seeds and the frequency response from the model.
 
 ### Gain error against output level
 
 ![Level-pair gain error against output level](datasheet_levels.png)
 
-The curve shows the error of each level pair of the calibrated staircase against the pair's midpoint, one line a corner, from the stage bench on the schematic blocks with the core extracted. `make datasheet-levels` writes its table, doc/datasheet/levels.csv, from the stage bench's run folders that `make test` leaves in build/signoff/, one a corner, and draws the PNG; the table's first line names the command that wrote it, and `plot_datasheet levels --from-table` redraws the PNG from the table alone. The command takes only calibrated staircases. No CI run has been kept since the command was written, so this curve is not drawn yet (signoff/pending, levels_curve).
+The curve shows the error of each level pair of the calibrated staircase against the pair's midpoint, one line a corner, from the stage bench on the schematic blocks with the core extracted. `make datasheet-levels` writes its table, doc/datasheet/levels.csv, from the stage bench's run folders that `make test` leaves in build/signoff/, one a corner, and draws the PNG; the table's first line names the command that wrote it, and `plot_datasheet levels --from-table` redraws the PNG from the table alone. The command takes only calibrated staircases. The drawn curve comes from the stage runs of the clean-clone CI run of aa87590 (`make datasheet-levels STAGE_RUNS=` that run's stage folder), whose figures equal those of bafc1b8. At the slow corners the calibrated codes (9 and 13) leave every pair positive, and the pairs in the outer 0.2 V of each end read 0.14 to 0.23 %; at tt_1v20_27 and ff_1v32_85 (code 17) the pairs bow by 0.06 to 0.07 % from the middle to the ends.
 
 ### Gain error against trim code
 
@@ -176,7 +176,7 @@ Rows not met:
 Other open items:
 
 - The replica's tie plate samples the replica's output in phi1 and joins its virtual ground in phi2, so its switches' junctions and channel charge leak part of the output level into that virtual ground each transfer (about 22 fF, 2 % of C2, fitted by the model's plate deck). In the model the replica then sits up to 116.5 mV off the main at the ends of the ±0.4 V ramp, compensation cuts the integrator's phase lead at 0.1 MHz only from 8.9 to 3.8 degrees, and calibration lands on code 18 at every corner, three codes above the code of least staircase error; over the 40 model seeds it reads worse than code 16 on 25, though the worst stays at 0.112 %. Smaller tie switches on the replica's side are the planned repair and are not made yet.
-- The transistor calibration sweep (make cal-sweep CAL_SAMPLES=6 CAL_JOBS=6, 2026-12-25, about 41 CPU-minutes a seed) ran on 6 of the 40 seeds: four miss 0.15 % after calibration (worst 0.475 %, code 0) and CAL_FAIL rose on two. The other 34 seeds are not run, and the level-pair curve is not drawn.
+- The transistor calibration sweep (make cal-sweep CAL_SAMPLES=6 CAL_JOBS=6, 2026-12-25, about 41 CPU-minutes a seed) ran on 6 of the 40 seeds: four miss 0.15 % after calibration (worst 0.475 %, code 0) and CAL_FAIL rose on two. The other 34 seeds are not run.
 - At the slow corners the read-out's threshold lies off zero, at +227 uV of the virtual-ground difference at ss_1v08_85 against -84 uV at tt_1v20_27, which costs about two codes. This is not repaired.
 - The forced-code sweeps of the four corners are not run.
 - The output stacks keep only 0.4 mV of swing margin at ss_1v08_85 and 0.9 mV at ff_1v32_85, the gain droops by up to 12.9 %, and the extracted core's settling time constant is 1.07 ns at ss_1v08_85 against a budget of 0.86 ns.
