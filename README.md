@@ -178,13 +178,13 @@ CPU time of one run of each bench on this machine (8 cores, one ngspice thread a
 | loop, ota_sat, bias_settle, trim_dac (ten samples), switches, preamp_noise together | about 1 min | 4 |
 | make core and signoff run signoff/ota_core.toml (DRC, LVS, four loop runs, one fault) | about 1 min | 1 |
 | model (five fitting decks, the model's runs, one forced-code stage run of 126 cycles) | about 23 min, of which the stage run takes 20 to 22 (ngspice's analysis time, signoff sim -j 4 beside other runs, 2026-12-25) | 4 |
-| model_cal (fitting decks and model runs of one seed) | about 2 min a seed: 40 seeds took 19 minutes at -j 4 beside four other runs (make model-cal, 2026-12-25) | 80 (40 seeds, and again under its planted fault) |
+| model_cal (fitting decks and model runs of one seed) | 2.4 min a seed (289 s of user time for two seeds side by side, signoff sim of model_cal, 2026-12-25, with one other run on the machine) | 80 (40 seeds, and again under its planted fault) |
 | fsm (self-checking bench and reset test in Icarus) | 6 s (wall) | 1, and once more under its planted fault |
 | flow (OpenROAD flow of cal_fsm) | 84 s | 1 |
 
 A stage run is about the first landing's 45 CPU-minutes measured here, against the plan's budget of 0.45 of
 it. The CI run of bafc1b8 added up to about ten such runs against 4.4, and the model's benches add about
-four more (92 CPU-minutes for the model at four corners, about 160 for model_cal and its fault), so CI now
+four more (92 CPU-minutes for the model at four corners, about 190 for model_cal and its fault), so CI now
 adds up to about 15 (signoff/pending, ci_budget). The CI run of commit aa87590 on a clean clone took 7617 s
 (127 minutes, 694 CPU-minutes) and ended in SIGNOFF OPEN: its sign-off of the stage took 92 minutes and the
 planted faults 33, of which nearly all is model_cal's 40 seeds rerun two at a time. That is over the 120

@@ -352,6 +352,18 @@ carry the integrator's slow drift with the output level (about 260 uV per volt a
   the open integrator at 0.33 V before the staircase, and the error went from 0.061 % (four transfers) to
   0.141 % (make model at tt_1v20_27). The stage keeps four transfers.
 
+- **The transistor calibration sweep wrote no record.** `signoff sim` exits with 1 when a row is missed, so
+  make stopped before isegain.cal_sweep wrote doc/cal_sweep.md, though all seven runs had given figures. The
+  cal-sweep and model-cal targets now write their record whatever the exit status, and the record still lists
+  every sample that gave no figures, and fails then.
+- **CI ran past its 120 minutes.** The clean-clone CI run of aa87590 took 127 minutes (694 CPU-minutes):
+  the stage's sign-off 92 minutes, because the locked rows' order starts the 60 MHz stage run only after the
+  seven stage runs, model_cal and the model, and the planted faults 33 minutes, because the fault of
+  model_cal reruns its 40 seeds two at a time. Each seed ran its DAC and plate decks only after both the
+  block deck and the loop bench had ended; they now start as soon as the block deck is read, which takes a
+  seed from 115 to 97 s with the same parameters (signoff sim of model_cal on two seeds). That does not bring
+  CI within 120 minutes on this machine; it stays open under ci_budget in signoff/pending.
+
 ### Model against transistors (model_agreement)
 
 The model bench found diff_pp of 0.041 at tt_1v20_27 and 0.1075, 0.1024 and 0.0710 percentage points at
